@@ -1,0 +1,292 @@
+Iglisma second integrator testbench
+
+* Some held states need more than the default 100 iterations for their operating point.
+.options method=gear reltol=1e-4 itl1=500
+
+* supply and bias current
+vdd vdd 0 {vdd}
+iref vdd iref 20u
+xbias vdd 0 iref vbp vbpc vbn vbnc bias
+
+* references and VCM, 10 ohm to each integrator
+vrefp_src vrefp_src 0 1.925
+vrefn_src vrefn_src 0 1.075
+vcm_src vcm_src 0 1.5
+rrefp_d vrefp_src vrefp_d 10
+rrefn_d vrefn_src vrefn_d 10
+rcm_d vcm_src vcm_d 10
+rrefp_l vrefp_src vrefp_l 10
+rrefn_l vrefn_src vrefn_l 10
+rcm_l vcm_src vcm_l 10
+
+* clock through 50 ohm, eight cycles and then phase 2 held
+* CLK rises at 10 ns + 50 ns k. The control block turns the pulse around to hold phase 1.
+vclk clk_src 0 PULSE(0 {vdd} 10n 0.5n 0.5n 24.5n 50n 8)
+rclk clk_src clk 50
+
+* DAC polarity, v = +1 while Q is high, changing 5 ns into phase 1
+* v by cycle: - + - + + - + -
+vq q_src 0 PWL(0 0 65n 0 65.3n {vdd} 115n {vdd} 115.3n 0 165n 0 165.3n {vdd} 265n {vdd} 265.3n 0
++ 315n 0 315.3n {vdd} 365n {vdd} 365.3n 0)
+vqb qb_src 0 PWL(0 {vdd} 65n {vdd} 65.3n 0 115n 0 115.3n {vdd} 165n {vdd} 165.3n 0 265n 0 265.3n {vdd}
++ 315n {vdd} 315.3n 0 365n 0 365.3n {vdd})
+rq q_src q 50
+rqb qb_src qb 50
+xclk vdd 0 clk q qb p1 p1b p1d p1db p2 p2b p2d p2db r1 r1b r0 r0b clkgen
+
+* guess the phase 2 levels of the clocks
+* Without a guess the operating point fails. The same guess also serves the phase 1 hold.
+.nodeset v(p1)=0 v(p1b)={vdd} v(p1d)=0 v(p1db)={vdd} v(p2)={vdd} v(p2b)=0 v(p2d)={vdd} v(p2db)=0
+.nodeset v(r1)=0 v(r1b)={vdd} v(r0)={vdd} v(r0b)=0
+
+* x1 through 100 ohm a side
+* x1 is 0 in cycles 0 to 3, +0.5 V in cycles 4 and 5, -0.5 V in cycles 6 and 7, then 0 again.
+* With the DAC pattern above, x2 should step by -0.027, +0.427, -0.427 and +0.027 V in cycles 4 to 7.
+vinp_src inp_src 0 PWL(0 1.5 200n 1.5 201n 1.75 300n 1.75 301n 1.25 400n 1.25 401n 1.5)
+vinn_src inn_src 0 PWL(0 1.5 200n 1.5 201n 1.25 300n 1.25 301n 1.75 400n 1.75 401n 1.5)
+rinp_d inp_src inp_d 100
+rinn_d inn_src inn_d 100
+rinp_l inp_src inp_l 100
+rinn_l inn_src inn_l 100
+
+* integrator under test, loaded by the comparator
+xdut vdd 0 inp_d inn_d vrefp_d vrefn_d vcm_d x2p x2n p1 p1b p1d p1db p2 p2b p2d p2db
++ r1 r1b r0 r0b vbp vbpc vbn vbnc int2
+* The comparators' decisions are not used, so their hold latches get no start state. An .ic on
+* them makes the first operating point fail.
+xcmp_d vdd 0 x2p x2n p1 p1b vbn cq_d cqb_d comparator
+
+* copy of int2 built from its two cells, with a Tian probe in each output
+* Each probe is a series source toward the network and a current source into the amplifier output.
+xloop_ota vdd 0 sumn_l sump_l oap oan cmc_l vbp vbpc vbn vbnc int2_ota
+vprb_p outp_l oap dc 0 ac 0
+vprb_n outn_l oan dc 0 ac 0
+iprb_p 0 oap dc 0 ac 0
+iprb_n 0 oan dc 0 ac 0
+xloop_sc vdd 0 inp_l inn_l vrefp_l vrefn_l vcm_l outp_l outn_l sump_l sumn_l cmc_l
++ p1 p1b p1d p1db p2 p2b p2d p2db r1 r1b r0 r0b vbn int2_sc
+xcmp_l vdd 0 outp_l outn_l p1 p1b vbn cq_l cqb_l comparator
+
+* guess the held state of both integrators
+.nodeset v(x2p)=1.5 v(x2n)=1.5 v(xdut.sump)=1.5 v(xdut.sumn)=1.5 v(xdut.cmc)=0.94
+.nodeset v(xdut.xota.foldp)={vdd-0.43} v(xdut.xota.foldn)={vdd-0.43} v(xdut.xota.tail)=0.64
+.nodeset v(xdut.xota.snkp)=0.4 v(xdut.xota.snkn)=0.4
+.nodeset v(outp_l)=1.5 v(outn_l)=1.5 v(oap)=1.5 v(oan)=1.5 v(sump_l)=1.5 v(sumn_l)=1.5 v(cmc_l)=0.94
+.nodeset v(xloop_ota.foldp)={vdd-0.43} v(xloop_ota.foldn)={vdd-0.43} v(xloop_ota.tail)=0.64
+.nodeset v(xloop_ota.snkp)=0.4 v(xloop_ota.snkn)=0.4
+
+* DC ties for the held phase
+* The summing nodes and the CMFB node have no DC path. Each is tied through 1 GOhm to its
+* output, offset by a source, so the operating point is defined without amplifying the error of an
+* absolute tie. Before the transients the offsets put the outputs at about VCM; before the AC
+* analyses they are set to the voltages at the end of the transient, which reproduces the held
+* phase. The ties leak about 3e-5 of x2 a cycle, some twenty times less than the finite gain, and
+* act only below about 1 kHz. Ties of 1 TOhm leave the operating point unsolvable.
+vtsp_d x2p tsp_d 0
+rtsp_d tsp_d xdut.sump 1g
+vtsn_d x2n tsn_d 0
+rtsn_d tsn_d xdut.sumn 1g
+rtap_d x2p tavg_d 1g
+rtan_d x2n tavg_d 1g
+vtcm_d tcm_d tavg_d -0.55
+rtcm_d tcm_d xdut.cmc 1g
+vtsp_l outp_l tsp_l 0
+rtsp_l tsp_l sump_l 1g
+vtsn_l outn_l tsn_l 0
+rtsn_l tsn_l sumn_l 1g
+rtap_l outp_l tavg_l 1g
+rtan_l outn_l tavg_l 1g
+vtcm_l tcm_l tavg_l -0.55
+rtcm_l tcm_l cmc_l 1g
+
+.save v(vdd) v(x2p) v(x2n) v(oap) v(oan) v(outp_l) v(outn_l) v(sump_l) v(sumn_l) v(cmc_l)
+.save i(vprb_p) i(vprb_n)
+
+.control
+set num_threads=1
+
+foreach phase 2 1
+
+  * hold phase 1 by inverting the clock, so it stays high after the last cycle
+  if $phase eq 1
+    alter @vclk[pulse] = [ $vsup 0 35n 0.5n 0.5n 24.5n 50n 8 ]
+  end
+  alter vtsp_l dc = 0
+  alter vtsn_l dc = 0
+  alter vtcm_l dc = -0.55
+
+  echo "int2: transient of eight cycles, phase $phase held at the end"
+  tran 0.5n 440n
+  let last = length(v(vdd)) - 1
+  let supply = v(vdd)[last]
+  set vsup = "$&supply"
+
+  * coefficients of the integrator under test, from cycles 4 to 7
+  if $phase eq 2
+    let x2 = v(x2p) - v(x2n)
+    let dx2 = vector(8)
+    let k = 4
+    while k < 8
+      let t_start = 35n + 50n*k
+      let t_end = 60n + 50n*k
+      meas tran x2_start find x2 at=$&t_start
+      meas tran x2_end find x2 at=$&t_end
+      let dx2[k] = x2_end - x2_start
+      let k = k + 1
+    end
+    print dx2
+    let coef = (dx2[4] + dx2[5] - dx2[6] - dx2[7]) / 2
+    set c2 = "$&coef"
+    let coef = (dx2[5] - dx2[4] + dx2[7] - dx2[6]) / (4*0.85)
+    set a2 = "$&coef"
+  end
+
+  * offsets that reproduce the held state of the copy in its ties
+  let tie_p = v(outp_l)[last] - v(sump_l)[last]
+  let tie_n = v(outn_l)[last] - v(sumn_l)[last]
+  let tie_cm = v(cmc_l)[last] - 0.5*(v(outp_l)[last] + v(outn_l)[last])
+  let x2_held = v(outp_l)[last] - v(outn_l)[last]
+  let cm_held = 0.5*(v(outp_l)[last] + v(outn_l)[last])
+  set held = ( $&x2_held $&cm_held )
+  set tie = ( $&tie_p $&tie_n $&tie_cm )
+  print x2_held cm_held
+  alter vtsp_l dc = $&tie_p
+  alter vtsn_l dc = $&tie_n
+  alter vtcm_l dc = $&tie_cm
+  op
+
+  * correct the offsets once for junction leakage through the ties
+  * At ff_hot the leakage out of CMC drops some 35 mV across its tie, which moves the output CM.
+  let x2_error = v(outp_l) - v(outn_l) - $held[1]
+  let cm_error = 0.5*(v(outp_l) + v(outn_l)) - $held[2]
+  let ties = vector(7)
+  let ties[0] = $tie[1] - 0.5*x2_error
+  let ties[1] = $tie[2] + 0.5*x2_error
+  let ties[2] = $tie[3] + cm_error
+  let ties[3] = ties[0] + 0.5
+  let ties[4] = ties[1] - 0.5
+  let ties[5] = ties[0] - 0.5
+  let ties[6] = ties[1] + 0.5
+  set ties = ( $&ties )
+  print x2_error cm_error
+  alter vtsp_l dc = $ties[1]
+  alter vtsn_l dc = $ties[2]
+  alter vtcm_l dc = $ties[3]
+  op
+  let x2_op = v(outp_l) - v(outn_l)
+  let cm_op = 0.5*(v(outp_l) + v(outn_l))
+  print x2_op cm_op
+
+  * differential loop, voltage then current injection
+  echo "int2: differential loop gain, phase $phase"
+  alter vprb_p ac = 1
+  alter vprb_n ac = -1
+  ac dec 20 100 10g
+  set p_voltage = $curplot
+  alter vprb_p ac = 0
+  alter vprb_n ac = 0
+  alter iprb_p ac = 1
+  alter iprb_n ac = -1
+  ac dec 20 100 10g
+  set p_current = $curplot
+  alter iprb_p ac = 0
+  alter iprb_n ac = 0
+
+  * combine as Tian, T = (Tv Ti - 1) / (Tv + Ti + 2)
+  let tv = -({$p_voltage}.oap - {$p_voltage}.oan) / ({$p_voltage}.outp_l - {$p_voltage}.outn_l)
+  let inet = -({$p_current}.vprb_p#branch - {$p_current}.vprb_n#branch) / 2
+  let ti = (1 - inet) / inet
+  let t_dm = (tv*ti - 1) / (tv + ti + 2)
+  let t_dm_db = db(t_dm)
+  let t_dm_phase = 180/pi*cph(t_dm)
+  meas ac cross_dm when t_dm_db=0 fall=1
+  meas ac phase_dm find t_dm_phase at=$&cross_dm
+  let pole = cross_dm/1e6
+  let margin = 180 + phase_dm
+  if $phase eq 2
+    let gain = ({$p_voltage}.oap - {$p_voltage}.oan) / ({$p_voltage}.sump_l - {$p_voltage}.sumn_l)
+    let gain_100 = db(gain[0])
+    set gain_db = "$&gain_100"
+    set pole_mhz = "$&pole"
+    set pm_deg = "$&margin"
+  else
+    set pole_p1_mhz = "$&pole"
+    set pm_p1_deg = "$&margin"
+  end
+
+  * common-mode loop, voltage then current injection
+  echo "int2: common-mode loop gain, phase $phase"
+  alter vprb_p ac = 1
+  alter vprb_n ac = 1
+  ac dec 20 100 10g
+  set p_voltage = $curplot
+  alter vprb_p ac = 0
+  alter vprb_n ac = 0
+  alter iprb_p ac = 1
+  alter iprb_n ac = 1
+  ac dec 20 100 10g
+  set p_current = $curplot
+  alter iprb_p ac = 0
+  alter iprb_n ac = 0
+
+  * combine as Tian
+  let tv = -({$p_voltage}.oap + {$p_voltage}.oan) / ({$p_voltage}.outp_l + {$p_voltage}.outn_l)
+  let inet = -({$p_current}.vprb_p#branch + {$p_current}.vprb_n#branch) / 2
+  let ti = (1 - inet) / inet
+  let t_cm = (tv*ti - 1) / (tv + ti + 2)
+  let t_cm_db = db(t_cm)
+  let t_cm_phase = 180/pi*cph(t_cm)
+  meas ac cross_cm when t_cm_db=0 fall=1
+  meas ac phase_cm find t_cm_phase at=$&cross_cm
+  let pole = cross_cm/1e6
+  let margin = 180 + phase_cm
+  if $phase eq 2
+    set cm_pole_mhz = "$&pole"
+    set cm_pm_deg = "$&margin"
+  else
+    set cm_pole_p1_mhz = "$&pole"
+    set cm_pm_p1_deg = "$&margin"
+  end
+
+  * gain with x2 held at +1 V and at -1 V
+  if $phase eq 2
+    echo "int2: gain at the ends of the output range"
+    alter vprb_p ac = 1
+    alter vprb_n ac = -1
+    alter vtsp_l dc = $ties[4]
+    alter vtsn_l dc = $ties[5]
+    op
+    let x2_high = v(outp_l) - v(outn_l)
+    print x2_high
+    ac lin 1 100 100
+    set p_high = $curplot
+    alter vtsp_l dc = $ties[6]
+    alter vtsn_l dc = $ties[7]
+    op
+    let x2_low = v(outp_l) - v(outn_l)
+    print x2_low
+    ac lin 1 100 100
+    let gain_low = db((v(oap) - v(oan)) / (v(sump_l) - v(sumn_l)))
+    let gain_high = db(({$p_high}.oap - {$p_high}.oan) / ({$p_high}.sump_l - {$p_high}.sumn_l))
+    print gain_high gain_low
+    let gain_range = min(gain_low, gain_high)
+    set gain_1v_db = "$&gain_range"
+    alter vprb_p ac = 0
+    alter vprb_n ac = 0
+  end
+end
+
+* figures
+echo "int2: crossover $pole_p1_mhz MHz in phase 1, CM crossover $cm_pole_mhz MHz in phase 2 and $cm_pole_p1_mhz MHz in phase 1"
+echo "c2 = $c2"
+echo "a2 = $a2"
+echo "gain_db = $gain_db"
+echo "gain_1v_db = $gain_1v_db"
+echo "pole_mhz = $pole_mhz"
+echo "pm_deg = $pm_deg"
+echo "cm_pm_deg = $cm_pm_deg"
+echo "pm_p1_deg = $pm_p1_deg"
+echo "cm_pm_p1_deg = $cm_pm_p1_deg"
+.endc
+
+.end

@@ -1,0 +1,43 @@
+* Modulator harness
+
+* The including deck drives inp_src and inn_src from in_cm. Every supply, reference
+* and bias ramps up together from zero, and the transient runs with uic, so the
+* circuit starts with every capacitor uncharged.
+
+* Runs use ngspice's default trapezoidal integration at reltol 1e-3. On 30 cycles at
+* tt it sampled x1 and x2 within 0.1 mV of gear at 1e-4, in a third of the time.
+.param tramp=0.5u tclk=1u period=50n
+.param vcm=1.5 vrefp=1.925 vrefn=1.075
+
+* supplies
+vsup vdd_src 0 pwl(0 0 {tramp} {vdd})
+rsup vdd_src vdd 0.5
+vsupd vddd_src 0 pwl(0 0 {tramp} {vddd})
+rsupd vddd_src vddd 0.5
+vgnd vss 0 0
+
+* references and common mode, 10 ohm each
+vrefp_src refp_src 0 pwl(0 0 {tramp} {vrefp})
+rrefp refp_src refp 10
+vrefn_src refn_src 0 pwl(0 0 {tramp} {vrefn})
+rrefn refn_src refn 10
+vcm_src cm_src 0 pwl(0 0 {tramp} {vcm})
+rcm cm_src cm 10
+
+* bias current into the pin
+iref 0 iref pwl(0 0 {tramp} 20u)
+
+* clock, 50 ohm with 0.5 ns edges
+vclk clk_src 0 pulse(0 {vdd} {tclk} 0.5n 0.5n {period/2-0.5n} {period})
+rclk clk_src clk 50
+
+* inputs, 100 ohm per side, each a differential source on a ramped common mode
+vin_cm in_cm 0 pwl(0 0 {tramp} {vcm})
+rinp inp_src inp 100
+rinn inn_src inn 100
+
+* decimator side: a kit flip-flop's clock and data pins, about 5 fF each
+cload_dout dout vss 5f
+cload_clko clko vss 5f
+
+xdut vdd vss vddd inp inn refp refn cm iref clk dout clko iglisma

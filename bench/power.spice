@@ -1,0 +1,19 @@
+* Iglisma power bench
+.include $ROOT/ip/iglisma.spice
+.include $ROOT/bench/lib/modulator.spice
+
+* -3 dBFS sine while converting
+vinp inp_src in_cm sin(0 0.3 250k {tclk})
+vinn inn_src in_cm sin(0 -0.3 250k {tclk})
+
+* average over 60 whole cycles after 60 start-up cycles
+.param tfrom={tclk+60*period} tto={tclk+120*period}
+.save i(vsup) i(vsupd) v(vdd) v(vddd) v(iref)
+.tran 0.2n {tto+period} 0 1n uic
+.meas tran vdd_current avg i(vsup) from={tfrom} to={tto}
+.meas tran vddd_current avg i(vsupd) from={tfrom} to={tto}
+.meas tran iref_voltage avg v(iref) from={tfrom} to={tto}
+.meas tran power_mw param='-1e3*(vdd*vdd_current+vddd*vddd_current)'
+.meas tran vdd_ma param='-1e3*vdd_current'
+.meas tran vddd_ua param='-1e6*vddd_current'
+.end

@@ -1,0 +1,123 @@
+Design review
+=============
+
+The plan was read by reviewers who had no part in it. Each finding below has
+its failing case, the fix that the design carries, and the test or run that
+covers it. A finding marked *to come* has its test in a part that is not built
+yet, and the part stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 26 20 6
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+     - Status
+   * - DR1
+     - serious
+     - Summing noise from bin 0 counts DC and offset as noise: 8 mV of offset
+       reads 34.6 dB instead of about 60.5 dB.
+     - Noise is summed from bin 4 upward.
+     - SNDR measurement test: a sine with 8 mV added reads within 0.1 dB of
+       the same sine without it.
+     - to come
+   * - DR2
+     - serious
+     - Comparing two-period peaks of a chaotic loop fails a perfect model at
+       about half the corners.
+     - The model's integrators replay the transistors' own DOUT on the same
+       input samples, from the same start state, noise off.
+     - Agreement bench: under 2% change for 0.5 mV offset or another seed,
+       about 10% for a 10% error planted in a1.
+     - to come
+   * - DR3
+     - moderate
+     - Swing over two periods after start-up reads about 12% below the
+       long-run peak.
+     - Four signal periods after 100 start-up cycles; the model prints its
+       long-run peaks too.
+     - swing bench record length (100 + 320 cycles); model long-run peaks to
+       come.
+     - covered (swing), to come (model)
+   * - DR4
+     - serious
+     - Slew as the largest dV/dt reads the feedthrough jump (1540 V/us for a
+       69 V/us OTA).
+     - Slew is the signed 20% to 80% slope after the jump.
+     - int1 bench slew figure; fault that halves OTA1's tail width must fail
+       int1_slew.
+     - covered
+   * - DR5
+     - serious
+     - The slew budget ignored the jump, so the transferred fraction falls
+       with step size and HD3 rises.
+     - Slew budget 200 V/us at the worst corner, tail at least 0.28 mA;
+       transfer fractions printed at four step sizes.
+     - int1 bench transfer fractions at every corner; the model's check
+       against them to come.
+     - covered (bench), to come (model)
+   * - DR6
+     - serious
+     - The switch resistance in series with Cs1 lowers the settling pole of a
+       step: 110 MHz of OTA with 1 kOhm gives 72 MHz.
+     - The pole row is the P2 loop-gain crossover; switch path at most
+       500 Ohm at the worst corner; OTA1 about 0.8 mA.
+     - int1 bench pole_mhz and rc_mhz at every corner.
+     - covered
+   * - DR7
+     - serious
+     - With IREF fixed, ss at 85 C and 3.0 V is the slowest corner and no CI
+       corner covered it; the fastest clocks (ff, -20 C, 3.6 V) shrink the
+       non-overlap.
+     - Corner ss_hot is locked; the clock generator is checked at
+       ff, -20 C, 3.6 V.
+     - Every row at ss_hot in CI; clkgen bench at the crossing, recorded in
+       the design notes.
+     - covered
+   * - DR8
+     - moderate
+     - Phase margin from a step's overshoot reads 56 deg where the loop gain
+       gives 64.7 deg; P1 with feedback factor 0.9 was unchecked.
+     - Phase margin from the loop gain by AC after a transient-set operating
+       point, in P2 and in P1.
+     - int1 bench pm_deg, pm_p1_deg, cm_pm_deg, cm_pm_p1_deg at every corner.
+     - covered
+   * - DR9
+     - moderate
+     - DC gain from summing-node changes in a transient lies inside
+       ngspice's Newton tolerance.
+     - DC gain by AC, vout/vsum at 100 Hz, after the transient-set operating
+       point.
+     - int1 bench gain_db; agreement within 0.5 dB between reltol 1e-4 and
+       1e-6 in one recorded run.
+     - covered
+   * - DR10
+     - moderate
+     - DOUT and CLK swing to VDD but the decimator's cells are 1.2 V
+       thin-oxide parts.
+     - VDDD port and sg13_hv level shifters for DOUT and CLKO; the decimator
+       samples DOUT on CLKO's falling edge.
+     - lshift bench into a kit flip-flop at every corner: thin-gate peak,
+       setup and hold margins, capture errors.
+     - covered
+   * - DR11
+     - serious
+     - A single-tone SNDR scatters by 1.7 dB around the model_sndr row.
+     - SNDR is the mean over eight coherent tones, peak over amplitude; the
+       model prints its ideal-parameter figure.
+     - Model bench ideal-parameter figure at every corner; spread over seeds
+       under 0.1 dB.
+     - to come
+   * - R2-1
+     - serious
+     - OTA2 in P1 has no sampling capacitor on its summing node, so its loop
+       is about three times faster than in P2 and its margin can fall to
+       25 to 38 deg unseen.
+     - The int2 bench measures the differential and common-mode loop gain in
+       P1 as well, with OTA2's real hold load.
+     - int2 bench pm_p1_deg and cm_pm_p1_deg, held to 45 deg at every corner
+       by the project's own rows (int1's P1 margins too).
+     - covered

@@ -1,0 +1,1 @@
+"""Measurements of the Iglisma modulator's bitstream and waveforms."""

@@ -1,0 +1,173 @@
+"""Figures of the whole-modulator benches, read from their waveform files.
+
+Run by signoff after a deck, as `python3 -m measure.post BENCH [options]`, in
+the project's root with SIGNOFF_DIR naming the run folder. Prints figures as
+"name = value" and exits non-zero on anything it cannot read.
+"""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from .gain import gain_error_pct
+from .ramp import ramp_inl_pct
+from .sinc import BitstreamError, decode_dc
+from .waveform import WaveformError, crossings, read_wrdata, sample
+
+VREF = 0.85
+FULL_SCALE = 0.85
+BEFORE_EDGE = 0.5e-9
+SWING_NAMES = ["clk", "clko", "dout", "inp", "inn", "x1p", "x1n", "x2p", "x2n"]
+
+
+class BenchError(RuntimeError):
+    """A bench record that does not hold what its figure needs."""
+
+
+def clock_edges(time, clk):
+    """Rising and falling 50% crossings of the clock."""
+    level = 0.5 * np.max(clk)
+    return crossings(time, clk, level, +1), crossings(time, clk, level, -1)
+
+
+def decisions(time, clko, dout):
+    """DOUT as the decimator sees it: sampled on each falling edge of CLKO."""
+    level = 0.5 * np.max(clko)
+    instants = crossings(time, clko, level, -1)
+    if instants.size == 0:
+        raise BenchError("CLKO never falls: no decisions to read")
+    values = sample(time, dout, instants)
+    unclear = np.abs(values - level) < 0.5 * level
+    if np.any(unclear):
+        first = instants[np.argmax(unclear)]
+        raise BenchError(f"DOUT is between levels ({values[np.argmax(unclear)]:.3f} V) "
+                         f"at the CLKO edge at {first * 1e9:.1f} ns")
+    return instants, (values > level).astype(int)
+
+
+def window(values, skip, count, what):
+    """count values after the first skip, or an error if the record is short."""
+    if values.size < skip + count:
+        raise BenchError(f"{what}: {values.size} in the record, {skip + count} needed")
+    return values[skip:skip + count]
+
+
+def swing(directory, skip, cycles):
+    names = SWING_NAMES
+    time, wave = read_wrdata(directory / "swing.txt", names)
+    rising, falling = clock_edges(time, wave["clk"])
+    ends = np.concatenate([window(rising, skip + 1, cycles, "clock cycles") - BEFORE_EDGE,
+                           window(falling, skip, cycles, "clock cycles") - BEFORE_EDGE])
+    x1 = sample(time, wave["x1p"] - wave["x1n"], ends)
+    x2 = sample(time, wave["x2p"] - wave["x2n"], ends)
+    span = (time >= ends.min()) & (time <= ends.max())
+    _, bits = decisions(time, wave["clko"], wave["dout"])
+    delay, setup = dout_timing(time, wave, rising[skip:skip + cycles + 1])
+    return {
+        "int1_peak_v": np.max(np.abs(x1)),
+        "int2_peak_v": np.max(np.abs(x2)),
+        "int1_peak_any_instant_v": np.max(np.abs(wave["x1p"][span] - wave["x1n"][span])),
+        "int2_peak_any_instant_v": np.max(np.abs(wave["x2p"][span] - wave["x2n"][span])),
+        "ones_fraction": np.mean(window(bits, skip, cycles, "decisions")),
+        "dout_delay_ns": 1e9 * delay,
+        "dout_setup_ns": 1e9 * setup,
+        "cycles": cycles,
+    }
+
+
+def dout_timing(time, wave, rising):
+    """Latest DOUT change after CLK rises, and the least time from it to CLKO falling."""
+    level = 0.5 * np.max(wave["clko"])
+    changes = np.sort(np.concatenate([crossings(time, wave["dout"], level, +1),
+                                      crossings(time, wave["dout"], level, -1)]))
+    falls = crossings(time, wave["clko"], level, -1)
+    changes = changes[(changes > rising[0]) & (changes < rising[-1])]
+    if changes.size == 0:
+        raise BenchError("DOUT never changes in the measured cycles")
+    edge = rising[np.searchsorted(rising, changes) - 1]
+    after = falls[np.searchsorted(falls, changes)]
+    return float(np.max(changes - edge)), float(np.min(after - changes))
+
+
+def split_by_input(time, wave, skip, guard):
+    """Decisions at the positive and at the negative input, away from the step."""
+    instants, bits = decisions(time, wave["clko"], wave["dout"])
+    inputs = sample(time, wave["inp"] - wave["inn"], instants)
+    usable = np.zeros(bits.size, dtype=bool)
+    usable[skip:] = True
+    sign = np.sign(inputs)
+    for index in np.nonzero(np.diff(sign) != 0)[0]:
+        usable[max(index - 2, 0):index + 1 + guard] = False
+    positive = bits[usable & (sign > 0)]
+    negative = bits[usable & (sign < 0)]
+    for name, part in (("positive", positive), ("negative", negative)):
+        if part.size < 100:
+            raise BenchError(f"only {part.size} decisions at the {name} input, 100 needed")
+    return positive, negative, inputs
+
+
+def dcgain(directory, skip, guard):
+    names = ["clko", "dout", "inp", "inn"]
+    time, wave = read_wrdata(directory / "dcgain.txt", names)
+    positive, negative, inputs = split_by_input(time, wave, skip, guard)
+    high, low = np.max(inputs), np.min(inputs)
+    return {
+        "gain_error_pct": gain_error_pct(positive, negative, VREF, high - low),
+        "decoded_positive_v": decode_dc(positive, VREF),
+        "decoded_negative_v": decode_dc(negative, VREF),
+        "input_positive_v": high,
+        "input_negative_v": low,
+        "decisions_each": min(positive.size, negative.size),
+    }
+
+
+def ramp(directory, skip, length, span):
+    names = ["clko", "dout", "inp", "inn"]
+    time, wave = read_wrdata(directory / "ramp.txt", names)
+    instants, bits = decisions(time, wave["clko"], wave["dout"])
+    inputs = sample(time, wave["inp"] - wave["inn"], instants)
+    bits, inputs = bits[skip:], inputs[skip:]
+    if bits.size < 4 * length:
+        raise BenchError(f"{bits.size} decisions on the ramp, {4 * length} needed")
+    inl, slope, lowest, highest = ramp_inl_pct(bits, inputs, VREF, length, FULL_SCALE, span)
+    if lowest > -0.98 * span or highest < 0.98 * span:
+        raise BenchError(f"decoded ramp covers {lowest:.3f} to {highest:.3f} V, not +-{span} V")
+    return {"inl_pct_fs": inl, "fit_gain": slope, "decisions": bits.size,
+            "judged_from_v": lowest, "judged_to_v": highest}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="measure.post")
+    parser.add_argument("bench", choices=["swing", "dcgain", "ramp"])
+    parser.add_argument("--skip", type=int, required=True, help="start-up cycles left out")
+    parser.add_argument("--cycles", type=int, default=320, help="swing: cycles measured")
+    parser.add_argument("--guard", type=int, default=20, help="dcgain: cycles left out after the step")
+    parser.add_argument("--length", type=int, default=40, help="ramp: sinc2 length")
+    parser.add_argument("--span", type=float, default=0.6, help="ramp: judged input range, +-V")
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"), help="run folder")
+    options = parser.parse_args(argv)
+    if not options.dir:
+        parser.error("no run folder: set SIGNOFF_DIR or give --dir")
+    directory = Path(options.dir)
+
+    print(f"reading the {options.bench} record in {directory}", file=sys.stderr)
+    try:
+        if options.bench == "swing":
+            figures = swing(directory, options.skip, options.cycles)
+        elif options.bench == "dcgain":
+            figures = dcgain(directory, options.skip, options.guard)
+        else:
+            figures = ramp(directory, options.skip, options.length, options.span)
+    except (WaveformError, BitstreamError, BenchError) as error:
+        print(f"{options.bench}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,78 @@
+"""Results table for the documents, from a signoff run's spec/values.csv.
+
+The table names the run that made it and whether each figure comes from the
+schematic or an extracted layout.
+"""
+
+import argparse
+import csv
+import sys
+import tomllib
+from collections import defaultdict
+from pathlib import Path
+
+CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
+
+
+def limits(config_paths):
+    """Bounds and descriptions of every row, from the limits and the project's configuration."""
+    rows = {}
+    for path in config_paths:
+        with open(path, "rb") as handle:
+            data = tomllib.load(handle)
+        for spec in data.get("spec", []):
+            bound = []
+            if "min" in spec:
+                bound.append(f">= {spec['min']:g}")
+            if "max" in spec:
+                bound.append(f"<= {spec['max']:g}")
+            if spec.get("statistic"):
+                bound.append(f"({spec['statistic']}, {spec.get('samples', '')} samples)")
+            rows[spec["name"]] = {"figure": spec["figure"], "bound": " ".join(bound),
+                                  "unit": spec.get("unit", ""), "stretch": spec.get("stretch", False)}
+    return rows
+
+
+def table(values_path, config_paths, run_name):
+    rows = limits(config_paths)
+    found = defaultdict(dict)
+    netlists = defaultdict(set)
+    with open(values_path) as handle:
+        for record in csv.DictReader(handle):
+            corner = record["where"].split()[0]
+            found[record["row"]][corner] = float(record["value"])
+            netlists[record["row"]].add(record["netlist"])
+
+    lines = [f"Figures from `{run_name}`; the last column says which netlist was simulated.", "",
+             "| Row | Figure | Limit | " + " | ".join(CORNERS) + " | Unit | Netlist |",
+             "|---|---|---|" + "---|" * len(CORNERS) + "---|---|"]
+    for name, row in rows.items():
+        if name not in found:
+            continue
+        cells = [f"{found[name][c]:.4g}" if c in found[name] else "" for c in CORNERS]
+        limit = row["bound"] + (" (stretch)" if row["stretch"] else "")
+        lines.append(f"| {name} | {row['figure']} | {limit} | " + " | ".join(cells)
+                     + f" | {row['unit']} | {', '.join(sorted(netlists[name]))} |")
+    missing = [name for name in rows if name not in found]
+    if missing:
+        lines += ["", "Not measured in this run: " + ", ".join(missing) + "."]
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="measure.results")
+    parser.add_argument("values", help="spec/values.csv of a signoff run")
+    parser.add_argument("--config", nargs="+",
+                        default=["signoff/iglisma.limits.toml", "signoff/iglisma.toml"])
+    parser.add_argument("--run", default="signoff run signoff/iglisma.toml")
+    options = parser.parse_args(argv)
+    print(f"reading {options.values}", file=sys.stderr)
+    if not Path(options.values).is_file():
+        print(f"no such file: {options.values}", file=sys.stderr)
+        return 1
+    sys.stdout.write(table(options.values, options.config, options.run))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

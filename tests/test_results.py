@@ -1,0 +1,17 @@
+from measure.results import main, table
+
+
+def test_table_lists_each_corner(tmp_path):
+    config = tmp_path / "limits.toml"
+    config.write_text('[[spec]]\nname = "gain"\nfigure = "int1.gain_db"\nmin = 60\nunit = "dB"\n'
+                      '[[spec]]\nname = "pole"\nfigure = "int1.pole_mhz"\nmin = 80\nunit = "MHz"\n')
+    values = tmp_path / "values.csv"
+    values.write_text("row,where,value,unit,netlist\ngain,tt,70.5,dB,schematic\n"
+                      "gain,ss_hot,66.25,dB,schematic\n")
+    text = table(values, [config], "signoff run x")
+    assert "| gain | int1.gain_db | >= 60 | 70.5 |  | 66.25 |  | dB | schematic |" in text
+    assert "Not measured in this run: pole." in text
+
+
+def test_missing_values_fail(tmp_path):
+    assert main([str(tmp_path / "none.csv")]) == 1

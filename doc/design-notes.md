@@ -1,0 +1,114 @@
+# Design notes
+
+Each design failure met while building Iglisma, with its cause and its fix.
+Figures are from schematic simulation unless a note says otherwise.
+
+## Bias
+
+- The reference current did not reach the NMOS diode. IREF and VBNC are both
+  ports, and the cascode gate needs the diode branch's top voltage, so the two
+  nets were one. A two-square rppd now joins IREF to VBNC and carries no DC
+  current.
+- The PMOS diode's cascode had only 37 mV of margin at ff_hot. Doubling both
+  bias cascode widths raised it to 0.13 V.
+
+## First integrator
+
+- The transferred fraction spread by 1.05e-3 over step size at tt. The channel
+  charge of the top-plate VCM switch splits by the ratio of the impedances on
+  its two sides, and the input side's impedance depends on the input switch,
+  so the input path gained 2.5e-4 against the DAC path. The VCM switch went
+  from 40u/20u to 10u/5u, and the spread is now 1.3e-5 at tt.
+- Slew (182 V/us at tt, 151 V/us at ss_hot) and gain (65 dB at ss_hot) were
+  low. The tail went to 0.4 mA and the folding sources to 0.46 mA each, the
+  CMFB capacitors were halved, the phase 2 switches widened and the cascodes
+  doubled in width (4 dB of gain).
+- OTA1's offset was 10.9 mV (|mean| + 3 sigma over 12 samples at tt) against
+  the 8 mV row. The kit draws a 3 nm length mismatch on every device whatever
+  its area, and at l=0.5u that alone gave each input device 1.7 mV. A
+  root-sum-square of per-device sensitivities predicted 3.26 mV sigma against
+  3.27 mV measured. The input pair moved to 150u/0.7u and the folding sources
+  and sinks to l=2u at the same currents. Over 30 samples the figure is now
+  4.4 mV, and the DC gain rose by about 5 dB.
+
+## Integrator testbenches
+
+- Ties of 1 TOhm from the summing and CMFB nodes to fixed voltages made the
+  operating point fail, and an absolute tie multiplies its own error by the
+  OTA's gain. Each node is tied through 1 GOhm to its own output with an
+  offset source set from the end of the transient.
+- The clock generator's latches defeat gmin stepping, and the comparator
+  defeats source stepping. A first int1 testbench powered the clock generator
+  up after time zero, so every transient began with VREFP, VREFN, VCM and the
+  inputs tied together through half-on PMOS switches. Both integrator
+  testbenches now power the clock generator at the operating point with
+  `.nodeset` levels on the phase lines, and print a check that each transient
+  starts cleanly in one phase. Whole-circuit testbenches start from a supply
+  ramp with uic and take no operating point.
+- Junction leakage out of the CMFB node through its tie put the held-phase
+  operating point 38 mV below the held output common mode at ff_hot (36 mV in
+  int2). One correction of the tie offsets brings it within 0.4 mV.
+- Tie values only 0.3 mV apart failed int2's operating point at ss_cold with
+  ngspice's default 100 iterations. The testbenches use `itl1=500`.
+- The held output common mode differs between phase 1 and phase 2 by 10 to
+  70 mV, so each phase's AC run takes its operating point from its own held
+  transient.
+- The int1 testbench's first four cycles use DAC decisions + - + - at zero
+  input, so the measured steps of cycles 4 to 11 start from x1 near zero.
+
+## Clock generator
+
+- With P1D and P2D fed straight back to the NOR pair, the non-overlap was
+  0.76 ns at tt and 0.57 ns at ff, -20 C, 3.6 V. A slow two-inverter delay in
+  each feedback path brings it to 1.51 ns at tt and 1.13 ns at that crossing.
+- With two pairs of slow inverters, P1 to P1D took 1.33 ns at ss_hot, and P2D
+  lagged more than P1D because its request drives three gates. Three slow
+  stages and one normal inverter give 0.67 to 0.94 ns.
+- A complement without the always-on transmission gate in its path was
+  0.128 ns late at ss_hot, and 0.061 ns without the cross-coupled pair at the
+  pre-drivers. With both it is 0.045 ns, for about 8 uA.
+- `<` and `>` in `.control` lines are taken as redirection. The testbench
+  uses `lt`, `gt` and `le`.
+
+## Second integrator
+
+- The phase 2 crossover was 99 MHz at tt and 84 MHz at ss_hot with a 0.2 mA
+  tail and 0.1 pF sense capacitors. A 0.22 mA tail with 0.14 mA sinks and
+  75 fF sense capacitors give 107 and 91 MHz.
+
+## Whole modulator
+
+- With gear integration at reltol 1e-4 a 100-cycle run took 577 s, which
+  would have put a 500-cycle record at about 50 minutes a corner. The default
+  trapezoidal integration at reltol 1e-3 sampled x1 and x2 within 0.11 mV of
+  it on 30 cycles at tt, with the same decisions, at a third of the time. The
+  whole-modulator testbenches use the defaults.
+- The first dcgain record read a gain error of -18%. Its input PWL started at
+  VCM and ran linearly to the +0.5 V level at the step time, so the positive
+  half was a ramp. Every whole-modulator input now rides on a common-mode
+  source that ramps with the supplies, and holds its level from the end of
+  the ramp.
+- A sliding sinc2 of 64 over a ramp of +-0.6 V left only +-0.41 V of decoded
+  values, because the window cuts both ends. The ramp now runs to +-0.75 V,
+  is decoded with a sinc2 of 40, and only values whose window centre lies
+  within +-0.6 V are judged.
+
+## Comparator
+
+- Decisions near zero input flipped by about 0.5 mV at ff_hot. The first SR
+  latch was NOR gates driven by the regenerating nodes, whose load then
+  depended on the held state. Inverters now isolate the latch from a NAND SR
+  latch, so both sides see the same load, and the error is below 0.05 mV.
+- The mismatch offset was about 6 mV sigma, mostly from the latch, because
+  its first stage discharged so fast that the second regenerated from almost
+  nothing. A narrower clocked tail in the first stage (w=1u l=1u) and a
+  32u/1u preamp pair bring it to about 3.2 mV sigma for 0.1 ns more delay.
+
+## Level shifter
+
+- A plain two-inverter shifter on VDDD put 180 mV above VDDD on the
+  flip-flop's input at tt. With sg13_hv devices on a 1.2 V supply,
+  Vtn + |Vtp| exceeds VDDD, so the output stage floats through each edge and
+  the gate edge couples into the output. The first inverter is split into two
+  skewed halves, so the incoming output device turns on before the outgoing
+  one lets go. The overshoot is at most 37 mV and the delay 0.56 ns at tt.
