@@ -49,7 +49,8 @@ yet, and the part stands in ``signoff/pending``.
      - Slew is the signed 20% to 80% slope after the jump.
      - int1 bench slew figure; fault that halves OTA1's tail width must fail
        int1_slew.
-     - covered
+     - slew covered; the fault is a listed miss, because the half-width tail
+       still slews 114 V/us at ss_hot
    * - DR5
      - serious
      - The slew budget ignored the jump, so the transferred fraction falls
@@ -74,8 +75,8 @@ yet, and the part stands in ``signoff/pending``.
        non-overlap.
      - Corner ss_hot is locked; the clock generator is checked at
        ff, -20 C, 3.6 V.
-     - Every row at ss_hot in CI; clkgen bench at the crossing, recorded in
-       the design notes.
+     - Every row at ss_hot in CI; every block testbench at the crossings,
+       recorded with the runs.
      - covered
    * - DR8
      - moderate
@@ -93,7 +94,8 @@ yet, and the part stands in ``signoff/pending``.
        point.
      - int1 bench gain_db; agreement within 0.5 dB between reltol 1e-4 and
        1e-6 in one recorded run.
-     - covered
+     - gain by AC covered; the recorded run reached 2e-5 only, because the
+       operating point fails at 1e-5 and 1e-6 (listed)
    * - DR10
      - moderate
      - DOUT and CLK swing to VDD but the decimator's cells are 1.2 V
@@ -119,5 +121,6 @@ yet, and the part stands in ``signoff/pending``.
      - The int2 bench measures the differential and common-mode loop gain in
        P1 as well, with OTA2's real hold load.
      - int2 bench pm_p1_deg and cm_pm_p1_deg, held to 45 deg at every corner
-       by the project's own rows (int1's P1 margins too).
+       by the project's own rows (int1's P1 margins too), and run at the
+       crossings. The lowest P1 margins are 70 deg (OTA2) and 75 deg (OTA1).
      - covered

@@ -4,13 +4,13 @@ The int1 testbench takes OTA1's DC gain by AC analysis, as vout/vsum at 100 Hz, 
 
 ## What was run
 
-The int1 testbench was run at tt (3.3 V, 27 C) on the schematics of bias, clkgen, int1 and int2. It was run once as it stands, at reltol 1e-4, and once from a copy whose only change is reltol in the `.options` line. That copy and its configuration are kept next to this record (`dr9-reltol.spice` and `dr9-reltol.toml`).
+The int1 testbench was run at tt (3.3 V, 27 C) on the schematics of bias, clkgen, int1 and int2. It was run once as it stands, at reltol 1e-4, and once from a copy whose only change is reltol in the `.options` line. `make dr9` writes that copy to build/dr9/int1-reltol.spice and runs it with the configuration kept next to this record (`dr9-reltol.toml`).
 
-The copy could not be run at reltol 1e-6 or 1e-5. At both, the first operating point fails because dynamic gmin stepping, true gmin stepping, source stepping and the transient operating point all fail, so those runs give no figure. The tightest tolerance tried with which the whole testbench runs is 2e-5, and the copy kept here runs at 2e-5. At 2e-5 the held-state operating points also need the testbench's itl1=500, because one of the phase 2 operating points fails with the default 100 iterations. One more attempt at 1e-6 was made with the twenty 1 GOhm tie resistors of the testbench set to 100 MOhm. It got through the transient and the first phase 2 operating point, but the corrected operating point failed, so it gives no figure either.
+The copy could not be run at reltol 1e-6 or 1e-5. At both, the first operating point fails because dynamic gmin stepping, true gmin stepping, source stepping and the transient operating point all fail, so those runs give no figure. The tightest tolerance tried with which the whole testbench runs is 2e-5, and the copy runs at 2e-5. At 2e-5 the held-state operating points also need the testbench's itl1=500, because one of the phase 2 operating points fails with the default 100 iterations. One more attempt at 1e-6 was made with the twenty 1 GOhm tie resistors of the testbench set to 100 MOhm. It got through the transient and the first phase 2 operating point, but the corrected operating point failed, so it gives no figure either.
 
 To rerun the check, run these from the project root:
 
-    signoff sim doc/runs/dr9-reltol.toml int1 --corner tt
+    make dr9
     signoff sim signoff/iglisma.toml int1 --corner tt
 
 The first command runs the copy at 2e-5. The second runs the testbench itself at 1e-4.
