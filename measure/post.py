@@ -19,6 +19,7 @@ from .waveform import WaveformError, crossings, read_wrdata, sample
 
 VREF = 0.85
 FULL_SCALE = 0.85
+APPLIED_DIFFERENCE = 1.0
 BEFORE_EDGE = 0.5e-9
 SWING_NAMES = ["clk", "clko", "dout", "inp", "inn", "x1p", "x1n", "x2p", "x2n"]
 
@@ -109,17 +110,21 @@ def split_by_input(time, wave, skip, guard):
     return positive, negative, inputs
 
 
-def dcgain(directory, skip, guard):
+def dcgain(directory, skip, guard, applied=APPLIED_DIFFERENCE):
     names = ["clko", "dout", "inp", "inn"]
     time, wave = read_wrdata(directory / "dcgain.txt", names)
     positive, negative, inputs = split_by_input(time, wave, skip, guard)
     high, low = np.max(inputs), np.min(inputs)
+
+    # judge against the applied difference; the pins carry the source resistors' drop too
     return {
-        "gain_error_pct": gain_error_pct(positive, negative, VREF, high - low),
+        "gain_error_pct": gain_error_pct(positive, negative, VREF, applied),
+        "gain_error_at_pins_pct": gain_error_pct(positive, negative, VREF, high - low),
         "decoded_positive_v": decode_dc(positive, VREF),
         "decoded_negative_v": decode_dc(negative, VREF),
         "input_positive_v": high,
         "input_negative_v": low,
+        "input_difference_v": high - low,
         "decisions_each": min(positive.size, negative.size),
     }
 

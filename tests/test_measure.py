@@ -189,3 +189,24 @@ def test_split_needs_both_polarities():
     wave = {"clko": clko, "dout": dout, "inp": np.full(time.size, 1.75), "inn": np.full(time.size, 1.25)}
     with pytest.raises(BenchError, match="negative"):
         split_by_input(time, wave, skip=40, guard=20)
+
+
+def write_dcgain_record(path, bits, pin_levels):
+    """A dcgain.txt in wrdata's layout: CLKO, DOUT, INP and INN on one time axis."""
+    time, clko, dout = clocked_record(bits)
+    inputs = np.repeat(pin_levels, 20)
+    columns = [clko, dout, 1.5 + inputs / 2, 1.5 - inputs / 2]
+    with open(path, "w") as handle:
+        for index, instant in enumerate(time):
+            handle.write(" ".join(f"{instant:.6e} {column[index]:.6e}" for column in columns) + "\n")
+
+
+def test_dcgain_is_judged_against_the_applied_volt(tmp_path):
+    from measure.post import dcgain
+    print("ideal loop at +-0.5 V, pins 2% low")
+    applied = np.concatenate([np.full(300, 0.5), np.full(300, -0.5)])
+    write_dcgain_record(tmp_path / "dcgain.txt", ideal_bits(applied), 0.98 * applied)
+    figures = dcgain(tmp_path, skip=40, guard=20)
+    assert figures["input_difference_v"] == pytest.approx(0.98, abs=1e-3)
+    assert figures["gain_error_pct"] == pytest.approx(0.0, abs=0.3)
+    assert figures["gain_error_at_pins_pct"] == pytest.approx(2.0, abs=0.35)
