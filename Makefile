@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNED := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: run test pytest signoff plots dr9 clean
+.PHONY: run test pytest signoff results plots dr9 clean
 
 # convert a -3 dBFS sine on transistors at tt and plot the decoded output
 run:
@@ -22,6 +22,10 @@ signoff:
 		echo "signoff run $$config"; \
 		signoff run $$config || exit $$?; \
 	done
+
+# README's table of results from the last sign-off run
+results:
+	$(PYTHON) -m measure.results build/signoff/iglisma/spec/values.csv
 
 # datasheet plots from the last sign-off run's records
 plots:

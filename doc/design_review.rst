@@ -4,7 +4,9 @@ Design review
 The plan was read by reviewers who had no part in it. Each finding below has
 its failing case, the fix that the design carries, and the test or run that
 covers it. A finding marked *to come* has its test in a part that is not built
-yet, and the part stands in ``signoff/pending``.
+yet, and the part stands in ``signoff/pending``. Findings R2 come from a second
+reading of the plan, and findings R3 from a review of the first whole sign-off
+run of the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -50,7 +52,7 @@ yet, and the part stands in ``signoff/pending``.
      - int1 bench slew figure; fault that halves OTA1's tail width must fail
        int1_slew.
      - slew covered; the fault is a listed miss, because the half-width tail
-       still slews 114 V/us at ss_hot
+       still slews 114 V/us at ss_hot (R3-2)
    * - DR5
      - serious
      - The slew budget ignored the jump, so the transferred fraction falls
@@ -124,3 +126,52 @@ yet, and the part stands in ``signoff/pending``.
        by the project's own rows (int1's P1 margins too), and run at the
        crossings. The lowest P1 margins are 70 deg (OTA2) and 75 deg (OTA1).
      - covered
+   * - R3-1
+     - serious
+     - The README's table of results was a placeholder.
+     - The table is written by ``measure.results`` from the values of a whole
+       ``signoff run`` and names that run and the netlist of each figure.
+     - README table of results, from the run it names.
+     - covered
+   * - R3-2
+     - serious
+     - The only circuit fault, OTA1's tail at half width, cannot fail the
+       slew row of a design with twice that slew, so no circuit fault was
+       caught.
+     - The half-tail fault stays as a listed miss. A second fault wires the
+       gates of OTA1's PMOS cascodes to VBP in place of VBPC.
+     - ``cascode_gate`` fault: OTA1's gain falls to 53.9 to 55.6 dB at the
+       four corners (int1 testbench), so it fails ota1_gain.
+     - covered
+   * - R3-3
+     - moderate
+     - The gain error was taken against the difference measured at the input
+       pins, not against the applied 1.0 V.
+     - The decoded difference is compared with the applied 1.0 V. The pin
+       difference and the error against it are printed beside it.
+     - dcgain gain_error_pct; a measurement test whose pins read 2% low.
+     - covered
+   * - R3-4
+     - serious
+     - No testbench shows that the loop recovers after an input beyond full
+       scale, where a second-order loop can hold its integrators at the OTA
+       limits.
+     - A short whole-modulator testbench: 40 cycles at 1.02 V, then -0.5 V,
+       recovery within 200 cycles.
+     - overload testbench
+     - to come
+   * - R3-5
+     - moderate
+     - The whole-modulator and offset testbenches had not run at the
+       crossings.
+     - Run each once at the four crossings and record the figures.
+     - ``doc/runs/crossings.md``
+     - to come
+   * - R3-6
+     - moderate
+     - DR9's tolerance comparison stopped at reltol 2e-5, because the
+       integrator testbench's operating point fails at 1e-6.
+     - Compare on OTA1 alone in a DC feedback servo at reltol 1e-6 against
+       the int1 testbench's AC figure.
+     - ``doc/runs/dr9-reltol.md``
+     - to come

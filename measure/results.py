@@ -39,8 +39,9 @@ def table(values_path, config_paths, run_name):
     netlists = defaultdict(set)
     with open(values_path) as handle:
         for record in csv.DictReader(handle):
-            corner = record["where"].split()[0]
-            found[record["row"]][corner] = float(record["value"])
+            # a mismatch row's place reads "tt, 3sigma of 30 samples" and gives a low and a high bound
+            corner = record["where"].split(",")[0].split()[0]
+            found[record["row"]].setdefault(corner, []).append(float(record["value"]))
             netlists[record["row"]].add(record["netlist"])
 
     lines = [f"Figures from `{run_name}`; the last column says which netlist was simulated.", "",
@@ -49,7 +50,8 @@ def table(values_path, config_paths, run_name):
     for name, row in rows.items():
         if name not in found:
             continue
-        cells = [f"{found[name][c]:.4g}" if c in found[name] else "" for c in CORNERS]
+        cells = [" to ".join(f"{value:.4g}" for value in sorted(found[name][c])) if c in found[name] else ""
+                 for c in CORNERS]
         limit = row["bound"] + (" (stretch)" if row["stretch"] else "")
         lines.append(f"| {name} | {row['figure']} | {limit} | " + " | ".join(cells)
                      + f" | {row['unit']} | {', '.join(sorted(netlists[name]))} |")

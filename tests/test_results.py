@@ -15,3 +15,14 @@ def test_table_lists_each_corner(tmp_path):
 
 def test_missing_values_fail(tmp_path):
     assert main([str(tmp_path / "none.csv")]) == 1
+
+
+def test_mismatch_row_shows_both_bounds(tmp_path):
+    config = tmp_path / "limits.toml"
+    config.write_text('[[spec]]\nname = "offset"\nfigure = "offset.offset_mv"\nmin = -8\nmax = 8\n'
+                      'samples = 30\nstatistic = "3sigma"\nunit = "mV"\n')
+    values = tmp_path / "values.csv"
+    values.write_text('row,where,value,unit,netlist\noffset,"tt, 3sigma of 30 samples",4.42,mV,schematic\n'
+                      'offset,"tt, 3sigma of 30 samples",-4.41,mV,schematic\n')
+    text = table(values, [config], "signoff run x")
+    assert "| -4.41 to 4.42 |  |  |  | mV | schematic |" in text

@@ -30,7 +30,53 @@ DC gain does not depend on a capacitor ratio.
 
 ## Results
 
-RESULTS_TABLE
+The table comes from one run of CI's script on a clean clone on 2026-12-23, and every figure
+in it is from the schematic, because no layout is extracted yet and the loop model is not
+built. `make results` writes it from the last sign-off run's
+`build/signoff/iglisma/spec/values.csv`. The offset row shows mean - 3 sigma and
+mean + 3 sigma over its 30 samples.
+
+Figures from `signoff run signoff/iglisma.toml`; the last column says which netlist was simulated.
+
+| Row | Figure | Limit | tt | ss_cold | ss_hot | ff_hot | Unit | Netlist |
+|---|---|---|---|---|---|---|---|---|
+| ota1_gain | int1.gain_db | >= 60 | 76.56 | 76.65 | 74.8 | 75.18 | dB | schematic |
+| ota1_gain_stretch | int1.gain_db | >= 70 (stretch) | 76.56 | 76.65 | 74.8 | 75.18 | dB | schematic |
+| int1_pole | int1.pole_mhz | >= 80 | 186.1 | 186.9 | 160.6 | 182.5 | MHz | schematic |
+| int1_slew | int1.slew_v_per_us | >= 102 | 230.8 | 214.7 | 200.1 | 243.9 | V/us | schematic |
+| int1_switch_rc | int1.rc_mhz | >= 80 | 976.3 | 687.4 | 563.9 | 1179 | MHz | schematic |
+| int1_pm | int1.pm_deg | >= 60 | 81.93 | 85.45 | 86.74 | 79.91 | deg | schematic |
+| int1_cm_pm | int1.cm_pm_deg | >= 45 | 92.76 | 91.87 | 92.26 | 94.27 | deg | schematic |
+| offset | offset.offset_mv | >= -8 <= 8 (3sigma, 30 samples) | -4.41 to 4.416 |  |  |  | mV | schematic |
+| int2_pm | int2.pm_deg | >= 60 | 92.71 | 97.03 | 98.36 | 90.74 | deg | schematic |
+| int2_cm_pm | int2.cm_pm_deg | >= 45 | 90.91 | 92.36 | 92.78 | 90.59 | deg | schematic |
+| swing_int1 | swing.int1_peak_v | <= 1 | 0.7437 | 0.7189 | 0.8303 | 0.7366 | V | schematic |
+| swing_int2 | swing.int2_peak_v | <= 1 | 0.3784 | 0.4028 | 0.5374 | 0.4336 | V | schematic |
+| gain_error | dcgain.gain_error_pct | >= -2 <= 2 | 0.273 | 0.1196 | 0.05224 | 0.545 | % | schematic |
+| transfer | ramp.inl_pct_fs | <= 1 | 0.3097 |  |  |  | % FS | schematic |
+| power | power.power_mw | <= 8 | 5.861 |  |  |  | mW | schematic |
+| int1_pm_p1 | int1.pm_p1_deg | >= 45 | 79.2 | 83.84 | 85.05 | 76.36 | deg | schematic |
+| int1_cm_pm_p1 | int1.cm_pm_p1_deg | >= 45 | 97.46 | 96.81 | 97.44 | 99.35 | deg | schematic |
+| int2_pm_p1 | int2.pm_p1_deg | >= 45 | 70.33 | 70.64 | 70.92 | 70.02 | deg | schematic |
+| int2_cm_pm_p1 | int2.cm_pm_p1_deg | >= 45 | 80.89 | 79.74 | 80.79 | 82.69 | deg | schematic |
+| clock_nonoverlap | clkgen.nonoverlap_ns | >= 0.8 <= 3 | 1.51 | 1.633 | 2.113 | 1.477 | ns | schematic |
+| comparator_delay | comparator.delay_ns | <= 6 | 1.439 | 1.595 | 2.033 | 1.38 | ns | schematic |
+| shifter_capture | lshift.capture_errors | <= 0 | 0 | 0 | 0 | 0 | bits | schematic |
+| shifter_setup | lshift.setup_ns | >= 0 | 12.87 | 12.83 | 12.78 | 12.87 | ns | schematic |
+| shifter_hold | lshift.hold_ns | >= 0 | 25.53 | 25.31 | 25.3 | 25.59 | ns | schematic |
+| shifter_thin_gate | lshift.thin_gate_excess_v | <= 0.1 | 0.02861 | 0.03684 | 0.02544 | 0.03621 | V | schematic |
+
+Not measured in this run: model_sndr, model_sndr_stretch, model_gain_error, model_agreement, unity_clipping, unity_sndr_drop, decimator_bench, decimator_reset, decimator_route, decimator_setup, decimator_hold.
+
+## Planted faults
+
+`signoff run` applies each patch in `tests/faults/` to a copy of the project and reruns the row
+that the patch must fail, at every corner.
+
+| Fault | Slip | Row it must fail | Result in the run above |
+| --- | --- | --- | --- |
+| `cascode_gate` | the gates of OTA1's PMOS cascodes on VBP in place of VBPC | ota1_gain | caught: the gain falls to 53.9 dB (ss_hot) to 55.6 dB (ff_hot) |
+| `half_tail` | OTA1's tail device at half its width | int1_slew | not caught: the slew stays at 114 V/us at ss_hot, above the 102 V/us row, because the design has about twice the row's slew. It is a listed miss in `signoff/pending` |
 
 ## Commands
 
@@ -94,7 +140,7 @@ their Python post-processing print.
 | `offset` | OTA1 in unity feedback with its clocked CMFB, 30 fixed-seed mismatch samples at tt | offset_mv |
 | `int2` | int2 with the bias, the clock generator and the comparator as its load | gain_db, pole_mhz, pm_deg, cm_pm_deg, pm_p1_deg, cm_pm_p1_deg |
 | `swing` | whole modulator from a supply ramp, 0.6 V at 250 kHz, four signal periods after 100 start-up cycles | int1_peak_v, int2_peak_v, DOUT timing |
-| `dcgain` | whole modulator at +0.5 V, then -0.5 V, sinc2-decoded | gain_error_pct |
+| `dcgain` | whole modulator at +0.5 V, then -0.5 V, sinc2-decoded and compared with the applied 1.0 V | gain_error_pct, with the pin difference beside it |
 | `ramp` | whole modulator on a slow ramp, sliding sinc2 of 40, judged over +-0.6 V | inl_pct_fs |
 | `power` | whole modulator converting, supply current over 60 whole cycles | power_mw |
 | `clkgen`, `comparator`, `lshift` | each block on its own; the level shifters drive a kit flip-flop on VDDD | non-overlap, comparator delay, capture errors, setup, hold, thin-gate voltage |
@@ -113,5 +159,6 @@ writes the results table above from a sign-off run.
 ## Open items
 
 Everything not met or not built yet is listed in `signoff/pending`, which CI
-prints. The loop model, the sinc3 decimator and the layout of the first
-integrator are not built yet.
+prints. The loop model, the sinc3 decimator, the layout of the first
+integrator, the overload-recovery testbench and the datasheet are not built
+yet.

@@ -93,6 +93,13 @@ Figures are from schematic simulation unless a note says otherwise.
   is decoded with a sinc2 of 40, and only values whose window centre lies
   within +-0.6 V are judged.
 
+- The gain error was first taken against the input difference read at the
+  pins. The sampling current through the 100 Ohm source resistors moves the
+  pins by up to 0.5 mV, which hid part of the error at ss_cold (0.072%
+  against the pins, 0.120% against the applied 1.0 V). The figure is now
+  taken against the applied 1.0 V, and the pin difference is printed beside
+  it.
+
 ## Comparator
 
 - Decisions near zero input flipped by about 0.5 mV at ff_hot. The first SR
