@@ -92,9 +92,10 @@ design is signed off; `SIGNOFF OPEN` means every failure is on the list in
 | `make test` | runs what CI runs: the measurement tests (pytest) and `signoff run` on every configuration in `signoff/` |
 
 CI calls `.ci/run`, which installs the Python packages, runs `make test` and
-prints `signoff/pending`. A full `signoff run` takes about half an hour on
+prints `signoff/pending`. A full `signoff run` takes about 27 minutes on
 eight cores, because the whole-modulator testbenches simulate up to 500
-clock cycles of every transistor at each corner.
+clock cycles of every transistor at each corner. `doc/runs/ci-time.md`
+records where the time goes.
 
 ## Top cell
 
