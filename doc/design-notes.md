@@ -99,6 +99,10 @@ Figures are from schematic simulation unless a note says otherwise.
   against the pins, 0.120% against the applied 1.0 V). The figure is now
   taken against the applied 1.0 V, and the pin difference is printed beside
   it.
+- The first table of results left the offset row empty, because a
+  mismatch row's place reads "tt, 3sigma of 30 samples" and was not taken as
+  the corner tt. The table now reads the corner before the comma and shows
+  both bounds.
 
 ## Comparator
 
