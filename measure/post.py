@@ -116,7 +116,7 @@ def dcgain(directory, skip, guard, applied=APPLIED_DIFFERENCE):
     positive, negative, inputs = split_by_input(time, wave, skip, guard)
     high, low = np.max(inputs), np.min(inputs)
 
-    # judge against the applied difference; the pins carry the source resistors' drop too
+    # judge against the applied difference; the pins sit behind the source resistors
     return {
         "gain_error_pct": gain_error_pct(positive, negative, VREF, applied),
         "gain_error_at_pins_pct": gain_error_pct(positive, negative, VREF, high - low),

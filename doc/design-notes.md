@@ -94,11 +94,11 @@ Figures are from schematic simulation unless a note says otherwise.
   within +-0.6 V are judged.
 
 - The gain error was first taken against the input difference read at the
-  pins. The sampling current through the 100 Ohm source resistors moves the
-  pins by up to 0.5 mV, which hid part of the error at ss_cold (0.072%
-  against the pins, 0.120% against the applied 1.0 V). The figure is now
-  taken against the applied 1.0 V, and the pin difference is printed beside
-  it.
+  pins, behind the 100 Ohm source resistors, at the CLKO edges. That
+  difference is not the applied 1.0 V (1.00048 V at ss_cold), so it hid part
+  of the error there (0.072% against the pins, 0.120% against 1.0 V). The
+  figure is now taken against the applied 1.0 V, and the pin difference is
+  printed beside it.
 - The first table of results left the offset row empty, because a
   mismatch row's place reads "tt, 3sigma of 30 samples" and was not taken as
   the corner tt. The table now reads the corner before the comma and shows
