@@ -1,18 +1,24 @@
 # Iglisma modulator
 
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
+PDK_ROOT ?= /opt/pdk
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNED := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: run test pytest signoff results plots dr9 clean
+.PHONY: run test pytest gds signoff results plots layout-plots dr9 clean
 
 # convert a -3 dBFS sine on transistors at tt and plot the decoded output
-run:
+run: gds
 	signoff sim signoff/iglisma.toml swing --corner tt
 	$(PYTHON) -m measure.plot sine build/signoff/iglisma.sim.swing/spec/swing/tt --out build/run
 
 # what CI runs
-test: pytest signoff
+test: pytest gds signoff
+
+# draw int1's two cells with the kit's PCells
+gds:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE) ip/layout/int1.py
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -32,11 +38,17 @@ plots:
 	$(PYTHON) -m measure.plot sine build/signoff/iglisma/spec/swing/tt --out doc/plots
 	$(PYTHON) -m measure.plot ramp build/signoff/iglisma/spec/ramp/tt --out doc/plots
 
-# the int1 testbench at a tighter tolerance, for the DC gain record
+# pictures of int1's two cells for the README
+layout-plots: gds
+	$(PYTHON_EXE) ip/layout/plot.py doc/plots build/gds/int1_ota.gds build/gds/int1_sc.gds
+
+# the int1 testbench and OTA1 alone at tighter tolerances, for the DC gain record
 dr9:
 	mkdir -p build/dr9
 	sed 's/reltol=1e-4/reltol=2e-5/' bench/int1.spice > build/dr9/int1-reltol.spice
 	signoff sim doc/runs/dr9-reltol.toml int1 --corner tt
+	sed 's/reltol=1e-4/reltol=1e-6/' bench/ota1.spice > build/dr9/ota1-reltol.spice
+	signoff sim doc/runs/dr9-servo.toml ota1 --corner tt
 
 clean:
 	rm -rf build

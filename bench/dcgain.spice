@@ -1,5 +1,6 @@
 * Iglisma DC gain bench
 .include $ROOT/ip/iglisma.spice
+.include $ROOT/ip/int1.spice
 .include $ROOT/bench/lib/modulator.spice
 
 * +0.5 V differential for 260 cycles, then -0.5 V, stepped in phase 2

@@ -1,4 +1,5 @@
 Iglisma first integrator testbench
+.include $ROOT/ip/int1.spice
 
 * Allow 500 iterations for each operating point, because a held state at reltol 2e-5 fails with
 * the default 100.

@@ -1,5 +1,9 @@
 * OTA1 offset bench
 
+* Integrate with gear, because one mismatch sample at ff, -20 C and 3.6 V stopped on a
+* too-small time step at the bias input with the default trapezoidal method.
+.options method=gear
+
 * supply, bias and common mode, ramped together from zero
 vsup vdd 0 pwl(0 0 0.3u {vdd})
 vgnd vss 0 0

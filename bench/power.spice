@@ -1,5 +1,6 @@
 * Iglisma power bench
 .include $ROOT/ip/iglisma.spice
+.include $ROOT/ip/int1.spice
 .include $ROOT/bench/lib/modulator.spice
 
 * -3 dBFS sine while converting

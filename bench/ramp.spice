@@ -1,5 +1,6 @@
 * Iglisma ramp bench
 .include $ROOT/ip/iglisma.spice
+.include $ROOT/ip/int1.spice
 .include $ROOT/bench/lib/modulator.spice
 
 * hold -0.75 V for 60 cycles, then ramp to +0.75 V over 420 cycles

@@ -1,5 +1,6 @@
 * Iglisma swing bench
 .include $ROOT/ip/iglisma.spice
+.include $ROOT/ip/int1.spice
 .include $ROOT/bench/lib/modulator.spice
 
 * 0.6 V peak differential at 250 kHz

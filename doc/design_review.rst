@@ -96,8 +96,8 @@ run of the schematic.
        point.
      - int1 bench gain_db; agreement within 0.5 dB between reltol 1e-4 and
        1e-6 in one recorded run.
-     - gain by AC covered; the recorded run reached 2e-5 only, because the
-       operating point fails at 1e-5 and 1e-6 (listed)
+     - covered: the integrator testbench agrees within 0.0001 dB at 2e-5,
+       and OTA1 alone at 1e-6 lies 0.03 dB from its figure at 1e-4 (R3-6)
    * - DR10
      - moderate
      - DOUT and CLK swing to VDD but the decimator's cells are 1.2 V
@@ -158,20 +158,26 @@ run of the schematic.
        limits.
      - A short whole-modulator testbench: 40 cycles at 1.02 V, then -0.5 V,
        recovery within 200 cycles.
-     - overload testbench
-     - to come
+     - overload testbench and the project's row overload_recovery at every
+       corner, 106 to 129 cycles on the schematic. The decoded value is the
+       sinc2 of 40 averaged over 40 cycles (the decimator's sinc3), because
+       a single sinc2 at ff_hot keeps up to 5.8 mV of ripple and static
+       error at -0.5 V long after recovery.
+     - covered
    * - R3-5
      - moderate
      - The whole-modulator and offset testbenches had not run at the
        crossings.
      - Run each once at the four crossings and record the figures.
-     - ``doc/runs/crossings.md``
-     - to come
+     - ``doc/runs/crossings.md``: every row holds; one offset sample that
+       stopped on a time step was mended by gear integration
+     - covered
    * - R3-6
      - moderate
      - DR9's tolerance comparison stopped at reltol 2e-5, because the
        integrator testbench's operating point fails at 1e-6.
      - Compare on OTA1 alone in a DC feedback servo at reltol 1e-6 against
        the int1 testbench's AC figure.
-     - ``doc/runs/dr9-reltol.md``
-     - to come
+     - ``doc/runs/dr9-reltol.md``: 76.528 dB at 1e-6 against 76.557 dB,
+       tt, schematic
+     - covered

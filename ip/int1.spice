@@ -72,19 +72,6 @@ XCi_n12 sumn OUTN cap_cmim w=12.86u l=12.86u ; 0.25 pF unit
 * common-mode feedback
 Xcmfb VDD VSS OUTP OUTN cmc VCM VBN P1 P1B P2 P2B int1_cmfb
 
-* wire loads and cmim bottom plates, estimated
-cw_sump sump VSS 20f
-cw_sumn sumn VSS 20f
-cw_topp topp VSS 15f
-cw_topn topn VSS 15f
-cw_botp botp VSS 25f
-cw_botn botn VSS 25f
-cw_outp OUTP VSS 30f
-cw_outn OUTN VSS 30f
-cw_cs_bot_p botp VSS 12f
-cw_cs_bot_n botn VSS 12f
-cw_ci_bot_p OUTP VSS 36f
-cw_ci_bot_n OUTN VSS 36f
 .ends int1_sc
 
 * Folded-cascode OTA, OUTP - OUTN = A (INP - INN)
@@ -130,10 +117,6 @@ Xsb_n1 refnb VBN P1 P1B VDD VSS int1_sw wn=2u wp=4u ; small cap, small switch
 Xsa_n2 refna OUTN P2 P2B VDD VSS int1_sw wn=2u wp=4u ; small cap, small switch
 Xsb_n2 refnb CMC P2 P2B VDD VSS int1_sw wn=2u wp=4u ; small cap, small switch
 
-* wire loads, estimated
-cw_cmc CMC VSS 15f
-cw_refp refpa VSS 10f
-cw_refn refna VSS 10f
 .ends int1_cmfb
 
 * Transmission gate, on while EN is high

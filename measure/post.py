@@ -14,7 +14,7 @@ import numpy as np
 
 from .gain import gain_error_pct
 from .ramp import ramp_inl_pct
-from .sinc import BitstreamError, decode_dc
+from .sinc import BitstreamError, decode_dc, sliding_sinc2
 from .waveform import WaveformError, crossings, read_wrdata, sample
 
 VREF = 0.85
@@ -22,6 +22,7 @@ FULL_SCALE = 0.85
 APPLIED_DIFFERENCE = 1.0
 BEFORE_EDGE = 0.5e-9
 SWING_NAMES = ["clk", "clko", "dout", "inp", "inn", "x1p", "x1n", "x2p", "x2n"]
+OVERLOAD_NAMES = ["clko", "dout", "inp", "inn", "x1p", "x1n", "x2p", "x2n"]
 
 
 class BenchError(RuntimeError):
@@ -144,14 +145,74 @@ def ramp(directory, skip, length, span):
             "judged_from_v": lowest, "judged_to_v": highest}
 
 
+def overload(directory, skip, level, hold, length=40, average=1, tolerance=0.01):
+    """Cycles until the decoded output is back at level after an overload.
+
+    The decoded value at decision n is the mean of the average sinc2 outputs of
+    length that end at n, each over the 2 length - 1 decisions up to it, as a
+    decimator would read them then. The output is back at the first decision
+    after the step from which every decoded value to the end of the record lies
+    within tolerance times |level| of level. The count includes the filters'
+    own delay of about 2 length + average cycles.
+    """
+    if average < 1:
+        raise BenchError(f"cannot average {average} decoded values")
+    time, wave = read_wrdata(directory / "overload.txt", OVERLOAD_NAMES)
+    instants, bits = decisions(time, wave["clko"], wave["dout"])
+    inputs = sample(time, wave["inp"] - wave["inn"], instants)
+
+    # overload and the step back, from the input at each decision
+    beyond = np.nonzero(inputs[skip:] > FULL_SCALE)[0]
+    if beyond.size == 0:
+        raise BenchError(f"the input never goes beyond full scale ({FULL_SCALE} V) "
+                         f"after {skip} start-up cycles")
+    start = skip + beyond[0]
+    below = np.nonzero(inputs[start:] < 0)[0]
+    if below.size == 0:
+        raise BenchError("the input never steps back below zero after the overload")
+    step = start + below[0]
+    if np.any(inputs[step:] >= 0):
+        raise BenchError("the input leaves the negative level after the step")
+
+    # causal sliding sinc2 and its running mean, judged from the step on
+    decoded = np.convolve(sliding_sinc2(bits, VREF, length), np.ones(average) / average, "valid")
+    ends = np.arange(decoded.size) + 2 * length - 2 + average - 1
+    decoded, ends = decoded[ends >= step], ends[ends >= step]
+    if decoded.size == 0:
+        raise BenchError("no whole sinc2 window after the step")
+    outside = np.abs(decoded - level) > tolerance * abs(level)
+    if outside[-1]:
+        raise BenchError(f"no recovery: the decoded output is {decoded[-1]:.4f} V at the end of "
+                         f"the record, {ends[-1] - step} cycles after the step, "
+                         f"not within {tolerance * abs(level) * 1e3:.1f} mV of {level} V")
+    back = ends[np.nonzero(outside)[0][-1] + 1] if np.any(outside) else step
+    if ends[-1] - back + 1 < hold:
+        raise BenchError(f"back {back - step} cycles after the step, but only {ends[-1] - back + 1} "
+                         f"cycles follow in the record, {hold} needed")
+
+    # integrator peaks from the cycle before the overload to the recovery
+    span = (time >= instants[max(start - 1, 0)]) & (time <= instants[back])
+    return {
+        "recovery_cycles": back - step,
+        "int1_peak_v": np.max(np.abs(wave["x1p"][span] - wave["x1n"][span])),
+        "int2_peak_v": np.max(np.abs(wave["x2p"][span] - wave["x2n"][span])),
+        "end_error_mv": 1e3 * np.max(np.abs(decoded[-hold:] - level)),
+        "overload_input_v": np.max(inputs[start:step]),
+        "cycles_after_step": ends[-1] - step + 1,
+    }
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="measure.post")
-    parser.add_argument("bench", choices=["swing", "dcgain", "ramp"])
+    parser.add_argument("bench", choices=["swing", "dcgain", "ramp", "overload"])
     parser.add_argument("--skip", type=int, required=True, help="start-up cycles left out")
     parser.add_argument("--cycles", type=int, default=320, help="swing: cycles measured")
     parser.add_argument("--guard", type=int, default=20, help="dcgain: cycles left out after the step")
-    parser.add_argument("--length", type=int, default=40, help="ramp: sinc2 length")
+    parser.add_argument("--length", type=int, default=40, help="ramp and overload: sinc2 length")
     parser.add_argument("--span", type=float, default=0.6, help="ramp: judged input range, +-V")
+    parser.add_argument("--level", type=float, default=-0.5, help="overload: applied input after the step, V")
+    parser.add_argument("--hold", type=int, default=40, help="overload: cycles shown back before the end")
+    parser.add_argument("--average", type=int, default=1, help="overload: decoded values averaged")
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"), help="run folder")
     options = parser.parse_args(argv)
     if not options.dir:
@@ -164,8 +225,11 @@ def main(argv=None):
             figures = swing(directory, options.skip, options.cycles)
         elif options.bench == "dcgain":
             figures = dcgain(directory, options.skip, options.guard)
-        else:
+        elif options.bench == "ramp":
             figures = ramp(directory, options.skip, options.length, options.span)
+        else:
+            figures = overload(directory, options.skip, options.level, options.hold,
+                               options.length, options.average)
     except (WaveformError, BitstreamError, BenchError) as error:
         print(f"{options.bench}: {error}", file=sys.stderr)
         return 1

@@ -191,11 +191,13 @@ def test_split_needs_both_polarities():
         split_by_input(time, wave, skip=40, guard=20)
 
 
-def write_dcgain_record(path, bits, pin_levels):
-    """A dcgain.txt in wrdata's layout: CLKO, DOUT, INP and INN on one time axis."""
+def write_record(path, bits, pin_levels, *differences):
+    """A record in wrdata's layout: CLKO, DOUT, INP and INN, then each difference as a pair."""
     time, clko, dout = clocked_record(bits)
-    inputs = np.repeat(pin_levels, 20)
-    columns = [clko, dout, 1.5 + inputs / 2, 1.5 - inputs / 2]
+    columns = [clko, dout]
+    for levels in (pin_levels,) + differences:
+        values = np.repeat(levels, 20)
+        columns += [1.5 + values / 2, 1.5 - values / 2]
     with open(path, "w") as handle:
         for index, instant in enumerate(time):
             handle.write(" ".join(f"{instant:.6e} {column[index]:.6e}" for column in columns) + "\n")
@@ -205,8 +207,103 @@ def test_dcgain_is_judged_against_the_applied_volt(tmp_path):
     from measure.post import dcgain
     print("ideal loop at +-0.5 V, pins 2% low")
     applied = np.concatenate([np.full(300, 0.5), np.full(300, -0.5)])
-    write_dcgain_record(tmp_path / "dcgain.txt", ideal_bits(applied), 0.98 * applied)
+    write_record(tmp_path / "dcgain.txt", ideal_bits(applied), 0.98 * applied)
     figures = dcgain(tmp_path, skip=40, guard=20)
     assert figures["input_difference_v"] == pytest.approx(0.98, abs=1e-3)
     assert figures["gain_error_pct"] == pytest.approx(0.0, abs=0.3)
     assert figures["gain_error_at_pins_pct"] == pytest.approx(2.0, abs=0.35)
+
+
+def overload_levels(after):
+    return np.concatenate([np.full(40, -0.5), np.full(40, 1.02), np.full(after, -0.5)])
+
+
+def stuck_bits(held, after=250):
+    """An ideal loop whose output sticks at 1 in the overload and at 0 for held cycles after it."""
+    return np.concatenate([ideal_bits(np.full(40, -0.5)), np.ones(40, dtype=int),
+                           np.zeros(held, dtype=int), ideal_bits(np.full(after - held, -0.5))])
+
+
+def write_overload_record(path, bits, after=250):
+    levels = overload_levels(after)
+    x1 = np.zeros(levels.size)
+    x2 = np.zeros(levels.size)
+
+    # a start-up spike, then one peak each in the overload and in the recovery
+    x1[5] = 2.5
+    x1[70] = 1.4
+    x2[90] = -1.1
+    write_record(path, bits, levels, x1, x2)
+
+
+@pytest.mark.parametrize("held", [0, 30, 100])
+def test_overload_recovery_follows_the_held_output(tmp_path, held):
+    # The decode is back once its 79-cycle window has all but a few of the held zeros behind it
+    from measure.post import overload
+    print(f"output held at 0 for {held} cycles after the step")
+    write_overload_record(tmp_path / "overload.txt", stuck_bits(held))
+    figures = overload(tmp_path, skip=20, level=-0.5, hold=40)
+    assert held + 60 <= figures["recovery_cycles"] <= held + 79
+    assert figures["end_error_mv"] <= 5.0
+    assert figures["overload_input_v"] == pytest.approx(1.02, abs=1e-6)
+
+
+def test_overload_peaks_cover_the_overload_and_the_recovery(tmp_path):
+    from measure.post import overload
+    write_overload_record(tmp_path / "overload.txt", stuck_bits(30))
+    figures = overload(tmp_path, skip=20, level=-0.5, hold=40)
+    assert figures["int1_peak_v"] == pytest.approx(1.4)
+    assert figures["int2_peak_v"] == pytest.approx(1.1)
+
+
+def test_overload_decode_averaged_over_a_period(tmp_path):
+    # A loop reading 3.5 mV low puts single sinc2 values beyond 5 mV long after it has
+    # recovered, but not their mean over 40
+    from measure.post import overload
+    print("ideal loop settling at -0.5035 V after a held output")
+    bits = stuck_bits(30)
+    bits[110:] = ideal_bits(np.full(bits.size - 110, -0.5035))
+    write_overload_record(tmp_path / "overload.txt", bits)
+    plain = overload(tmp_path, skip=20, level=-0.5, hold=40)
+    figures = overload(tmp_path, skip=20, level=-0.5, hold=40, average=40)
+    assert plain["recovery_cycles"] > 150
+    assert 30 + 60 <= figures["recovery_cycles"] <= 30 + 79 + 40
+    assert 2.0 < figures["end_error_mv"] < 5.0
+
+
+def test_overload_without_recovery_fails(tmp_path):
+    # The ideal loop has no output limits, so it winds up and is still away at the end
+    from measure.post import BenchError, overload
+    write_overload_record(tmp_path / "overload.txt", ideal_bits(overload_levels(250)))
+    for average in (1, 40):
+        with pytest.raises(BenchError, match="no recovery"):
+            overload(tmp_path, skip=20, level=-0.5, hold=40, average=average)
+
+
+def test_overload_recovery_too_late_to_hold_fails(tmp_path):
+    from measure.post import BenchError, overload
+    write_overload_record(tmp_path / "overload.txt", stuck_bits(150))
+    with pytest.raises(BenchError, match="only .* cycles follow"):
+        overload(tmp_path, skip=20, level=-0.5, hold=40)
+
+
+def test_overload_needs_an_overload(tmp_path):
+    from measure.post import BenchError, overload
+    bits = ideal_bits(np.full(330, -0.5))
+    write_record(tmp_path / "overload.txt", bits, np.full(330, -0.5), np.zeros(330), np.zeros(330))
+    with pytest.raises(BenchError, match="beyond full scale"):
+        overload(tmp_path, skip=20, level=-0.5, hold=40)
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "cannot open"),
+    ("", "empty"),
+    (" 0 1 0 2\n", "columns"),
+    (" ".join(["0"] * 15 + ["x"]) + "\n", "not a number"),
+])
+def test_overload_post_fails_on_a_bad_record(tmp_path, capsys, text, message):
+    from measure.post import main
+    if text is not None:
+        write(tmp_path / "overload.txt", text)
+    assert main(["overload", "--skip", "20", "--dir", str(tmp_path)]) == 1
+    assert message in capsys.readouterr().err

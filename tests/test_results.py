@@ -30,3 +30,28 @@ def test_mismatch_row_shows_both_bounds(tmp_path):
 
 def test_missing_values_fail(tmp_path):
     assert main([str(tmp_path / "none.csv")]) == 1
+
+
+def test_comparison_lists_both_runs(tmp_path):
+    from measure.compare import table as comparison
+    config = tmp_path / "limits.toml"
+    config.write_text('[[spec]]\nname = "pole"\nfigure = "int1.pole_mhz"\nmin = 80\nunit = "MHz"\n')
+    schematic = tmp_path / "schematic.csv"
+    schematic.write_text("row,where,value,unit,netlist\npole,tt,200,MHz,schematic\npole,ss_hot,160,MHz,schematic\n")
+    extracted = tmp_path / "extracted.csv"
+    extracted.write_text("row,where,value,unit,netlist\npole,tt,150,MHz,schematic\n")
+    text = comparison(schematic, extracted, [config], ["pole"], "run a", "run b")
+    assert "| pole | int1.pole_mhz | >= 80 | tt | 200 | 150 | -25.0 % | MHz |" in text
+    assert "Measured in one run only: pole at ss_hot." in text
+
+
+def test_comparison_refuses_a_garbled_file(tmp_path):
+    from measure.compare import read
+    garbled = tmp_path / "values.csv"
+    garbled.write_text("nothing here\n")
+    try:
+        read(garbled)
+    except ValueError as error:
+        assert "not a values.csv" in str(error)
+    else:
+        raise AssertionError("a garbled values.csv was read")

@@ -126,8 +126,33 @@ of the table.
 | Level shifter | `ip/lshift.spice` | sg13_hv stages on VDDD, so that no thin-oxide gate sees VDD |
 
 Every device carries the reason for its size beside it. Wire loads that the
-schematics estimate are capacitors named `cw_*`. The timing and the sizing
+schematics estimate are capacitors named `cw_*`. The first integrator is
+drawn, so its cells carry no estimate and are simulated from their
+extracted layout. The timing and the sizing
 budgets are explained in `doc/design-notes.md` and `doc/design_review.rst`.
+
+## Layout
+
+The first integrator is drawn as its two leaf cells by one KLayout script,
+`ip/layout/int1.py`, which places the kit's PCells (nmosHV, pmosHV, cmim,
+ntap1, ptap1) and writes `build/gds/int1_ota.gds` and `build/gds/int1_sc.gds`.
+`make gds` runs it. `int1` itself stays the two-instance level in
+`ip/int1.spice`, so the int1 testbench's loop-gain probe still sits between
+the amplifier and its network.
+
+| Cell | Size | Matching |
+| --- | --- | --- |
+| `int1_ota` | 50.2 um x 143.3 um | input pair as a 2 x 2 cross-coupled quad with tail quarters at the row ends, folding sources as a 2 x 2 common centroid, sinks in ABBA order |
+| `int1_sc` | 240.0 um x 230.2 um | Cs1 and Ci1 from 32 units of 0.25 pF in one common-centroid array, P and N alternating, Cs1 in the middle, a ring of 28 dummy units, the same two stubs on every unit |
+
+![int1_ota](doc/plots/int1_ota.png) ![int1_sc](doc/plots/int1_sc.png)
+
+`make layout-plots` draws the two pictures. `signoff run signoff/int1.toml`
+checks both cells with the kit's DRC deck and with LVS, extracts their
+capacitance, and holds OTA1's DC gain on its extracted netlist in
+`bench/ota1.spice` to 60 dB. In `signoff/iglisma.toml` the two cells carry
+their layout, so every int1 row is judged on the extracted cells.
+`doc/runs/int1-extracted.md` compares schematic and extracted figures.
 
 ## Testbenches
 
@@ -137,6 +162,7 @@ their Python post-processing print.
 
 | Testbench | What runs | Figures |
 | --- | --- | --- |
+| `ota1` | OTA1 alone in a DC feedback servo, one operating point and an AC analysis | gain_db |
 | `int1` | int1 with the bias, the clock generator and int2 as its load; loop gain by Tian probes after a transient-set operating point | gain_db, pole_mhz, pm_deg, cm_pm_deg, pm_p1_deg, cm_pm_p1_deg, slew_v_per_us, rc_mhz, transfer fractions |
 | `offset` | OTA1 in unity feedback with its clocked CMFB, 30 fixed-seed mismatch samples at tt | offset_mv |
 | `int2` | int2 with the bias, the clock generator and the comparator as its load | gain_db, pole_mhz, pm_deg, cm_pm_deg, pm_p1_deg, cm_pm_p1_deg |
@@ -144,6 +170,7 @@ their Python post-processing print.
 | `dcgain` | whole modulator at +0.5 V, then -0.5 V, sinc2-decoded and compared with the applied 1.0 V | gain_error_pct, with the pin difference beside it |
 | `ramp` | whole modulator on a slow ramp, sliding sinc2 of 40, judged over +-0.6 V | inl_pct_fs |
 | `power` | whole modulator converting, supply current over 60 whole cycles | power_mw |
+| `overload` | whole modulator at -0.5 V, 40 cycles at +1.02 V (1.2 times full scale), then -0.5 V again | recovery_cycles, the integrator peaks |
 | `clkgen`, `comparator`, `lshift` | each block on its own; the level shifters drive a kit flip-flop on VDDD | non-overlap, comparator delay, capture errors, setup, hold, thin-gate voltage |
 
 Whole-modulator testbenches use `bench/lib/modulator.spice`, which ramps every
@@ -160,6 +187,5 @@ writes the results table above from a sign-off run.
 ## Open items
 
 Everything not met or not built yet is listed in `signoff/pending`, which CI
-prints. The loop model, the sinc3 decimator, the layout of the first
-integrator, the overload-recovery testbench and the datasheet are not built
+prints. The loop model, the sinc3 decimator and the datasheet are not built
 yet.

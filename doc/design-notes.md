@@ -31,6 +31,28 @@ Figures are from schematic simulation unless a note says otherwise.
   and sinks to l=2u at the same currents. Over 30 samples the figure is now
   4.4 mV, and the DC gain rose by about 5 dB.
 
+## First integrator layout
+
+- The summing-node wiring of the first Cs1 and Ci1 array coupled each P net
+  to its N twin (SUMP to SUMN 75 fF, OUTP to OUTN 68 fF), because the P and
+  N tracks of a channel lay side by side. Each P track now sits at the
+  opposite end of its channel from its N twin, which brings the two
+  couplings to 17 fF and 20 fF.
+- The folding sources' 25.5 um fingers left their far ends more than 20 um
+  from the well ties, against the latch-up rule LU.a. Tie strips run up both
+  sides and down the middle of the source array.
+- Drawn and extracted, int1 lost about 17% of its crossover and 19% of its
+  slew against the schematic without wire loads (144 MHz and 175 V/us at
+  ss_hot), because the wiring adds about 50 fF at each summing node and
+  70 fF at each output. Both stay far above their rows, so nothing was
+  resized (`doc/runs/int1-extracted.md`).
+- The planted gain fault wired OTA1's PMOS cascode gates to VBP in the
+  schematic. Once int1_ota is simulated from its layout, a schematic patch no
+  longer reaches the testbenches. The gain fault is now the bias block's
+  cascode resistor XRP at a tenth of its length, since the bias block is
+  still simulated from its schematic, and the half-tail fault patches the
+  schematic and the layout script alike.
+
 ## Integrator testbenches
 
 - Ties of 1 TOhm from the summing and CMFB nodes to fixed voltages made the
@@ -103,6 +125,16 @@ Figures are from schematic simulation unless a note says otherwise.
   mismatch row's place reads "tt, 3sigma of 30 samples" and was not taken as
   the corner tt. The table now reads the corner before the comma and shows
   both bounds.
+
+- The first offset run at the crossings lost one mismatch sample at ff,
+  -20 C, 3.6 V to a too-small time step at the bias input, with ngspice's
+  default trapezoidal integration. The offset testbench now integrates with
+  gear, and all ten samples at that crossing run.
+- In the overload testbench a single sinc2 of 40 at ff_hot reads up to
+  5.8 mV from -0.5 V long after the loop has recovered (2.7 mV of static
+  error and the 1-bit ripple), so it never stays within the 5 mV band. The
+  recovery is read from the sinc2 averaged over 40 cycles, which is the
+  decimator's sinc3, and takes 106 to 129 cycles on the schematic.
 
 ## Comparator
 

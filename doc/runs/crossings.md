@@ -40,5 +40,37 @@ for BENCH in int1, int2, clkgen, comparator and lshift.
 
 Every row of the specification and of the project that these testbenches
 print holds at every crossing. The smallest non-overlap, 1.13 ns at ff,
--20 C, 3.6 V, is above the 0.8 ns budget. The whole-modulator testbenches and
-the offset testbench were not run at the crossings.
+-20 C, 3.6 V, is above the 0.8 ns budget. 
+
+## Whole modulator and offset
+
+The whole-modulator testbenches (swing, dcgain, ramp, power) and the offset
+testbench were then run once at the same four crossings, on the schematic as
+it stood before int1 was drawn (with its wire-load estimates), from a clone
+of the project:
+
+    signoff sim -j 3 doc/runs/crossings.toml swing dcgain ramp power --corner ff_hot_low,ff_cold_high,tt_passives_wcs,tt_passives_bcs
+    signoff sim -j 3 --samples 10 doc/runs/crossings.toml offset --corner ff_hot_low,ff_cold_high,tt_passives_wcs,tt_passives_bcs
+
+| Figure | ff_hot_low | ff_cold_high | tt_passives_wcs | tt_passives_bcs | Limit |
+| --- | --- | --- | --- | --- | --- |
+| swing.int1_peak_v | 0.763 | 0.746 | 0.823 | 0.752 | at most 1 V |
+| swing.int2_peak_v | 0.450 | 0.411 | 0.550 | 0.415 | at most 1 V |
+| dcgain.gain_error_pct | 0.103 | 0.698 | 0.307 | 0.307 | within 2 % |
+| ramp.inl_pct_fs | 0.342 | 0.327 | 0.513 | 0.341 | at most 1 % FS |
+| power.power_mw | 5.28 | 6.50 | 5.86 | 5.87 | at most 8 mW |
+| offset.offset_mv, mean - 3 sigma to mean + 3 sigma, 10 samples | -4.26 to 5.49 | -4.39 to 5.75 | -4.19 to 5.43 | -4.20 to 5.44 | within 8 mV |
+
+Every row holds at every crossing. The gain error is the same at both tt
+crossings because the two runs gave the same bitstream over the decoded
+window. The worst figures are the gain error at ff, -20 C, 3.6 V and the
+swings and the transfer at tt with passives at wcs, all well inside their
+limits.
+
+In the first offset run, sample 5 at ff_cold_high stopped at 0.53 us on a
+too-small time step at the bias input, with ngspice's default trapezoidal
+integration. The offset testbench now integrates with gear, and the ten
+samples at ff_cold_high in the table come from a second run with gear, in
+which all ten ran. The other three crossings' samples are from the first
+run, with the trapezoidal method. The offset bounds come from the samples'
+mean and standard deviation, as the offset row states them.

@@ -19,9 +19,23 @@ The first command runs the copy at 2e-5. The second runs the testbench itself at
 
 | reltol | gain_db | pole_mhz | pm_deg | pm_p1_deg | cm_pm_deg |
 | --- | --- | --- | --- | --- | --- |
-| 1e-4 (testbench) | 76.5552 | 186.074 | 81.9282 | 79.198 | 92.7639 |
-| 2e-5 (copy) | 76.5553 | 186.075 | 81.9285 | 79.1979 | 92.764 |
+| 1e-4 (testbench) | 76.5568 | 200.401 | 81.5332 | 79.0651 | 92.2619 |
+| 2e-5 (copy) | 76.5568 | 200.403 | 81.5335 | 79.065 | 92.262 |
+
+These are schematic runs at tt without the wire-load estimates of int1_sc, which the drawn integrator replaces.
+
+## OTA1 alone at reltol 1e-6
+
+Because the integrator testbench has no operating point at 1e-6, OTA1 was also run alone in a DC feedback servo (`bench/ota1.spice`). Each output returns to the opposing input through 1 GOhm and 1 F, an ideal servo holds the output common mode at 1.5 V through CMC, and the gain is taken by AC analysis at 100 Hz. The testbench has no switches and one operating point, which converges at 1e-6. `make dr9` also writes a copy of it at reltol 1e-6 to build/dr9/ota1-reltol.spice and runs it with `dr9-servo.toml`. All three runs below are at tt on the schematic, with the wire-load estimates of int1_sc removed as in the drawn integrator.
+
+| Run | reltol | gain_db |
+| --- | --- | --- |
+| OTA1 servo, copy | 1e-6 | 76.5277 |
+| OTA1 servo | 1e-4 | 76.5275 |
+| int1 testbench | 1e-4 | 76.5568 |
+
+The servo at 1e-6 and the integrator testbench at 1e-4 differ by 0.03 dB, inside the 0.5 dB allowed. The servo itself moves by 0.0002 dB between 1e-4 and 1e-6.
 
 ## Conclusion
 
-Between reltol 1e-4 and 2e-5, gain_db differs by 0.0001 dB, far inside the 0.5 dB allowed, and the loop figures agree within 0.001. Only the transient figure slew_v_per_us moves noticeably, from 230.8 to 233.6 V/us. The check at 1e-6 that the design review asks for was not made, because no operating point of the testbench converges at 1e-6 or at 1e-5. The comparison here covers a tolerance five times tighter than the testbench's own, not the hundred times that the review names.
+Between reltol 1e-4 and 2e-5, gain_db agrees to 0.0001 dB, far inside the 0.5 dB allowed, and the loop figures agree within 0.001. Only the transient figure slew_v_per_us moves noticeably, from 247.7 to 250.6 V/us. The integrator testbench itself still has no operating point at 1e-6 or 1e-5. OTA1 alone in the servo does, and its gain at 1e-6 is within 0.03 dB of the integrator testbench's figure at 1e-4, so the gain that the testbench reports does not depend on its tolerance.
