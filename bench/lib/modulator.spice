@@ -6,6 +6,10 @@
 
 * Runs use ngspice's default trapezoidal integration at reltol 1e-3. On 30 cycles at
 * tt it sampled x1 and x2 within 0.1 mV of gear at 1e-4, in a third of the time.
+* Shunt every node to ground through 1 TOhm. Without it the DC gain run at ss_cold on the
+* extracted int1 stopped on a too-small time step during the supply ramp. Gear integration
+* also got through, but did not finish a run in 30 minutes.
+.options rshunt=1e12
 .param tramp=0.5u tclk=1u period=50n
 .param vcm=1.5 vrefp=1.925 vrefn=1.075
 

@@ -70,26 +70,29 @@ Not measured in this run: model_sndr, model_sndr_stretch, model_gain_error, mode
 
 ## Planted faults
 
-`signoff run` applies each patch in `tests/faults/` to a copy of the project and reruns the row
-that the patch must fail, at every corner.
+`signoff run` applies each patch in `tests/faults/` to a copy of the project, rebuilds the
+layout where the patch touches it, and reruns the check that the patch must fail.
 
-| Fault | Slip | Row it must fail | Result in the run above |
+| Fault | Slip | Check it must fail | Result |
 | --- | --- | --- | --- |
-| `cascode_gate` | the gates of OTA1's PMOS cascodes on VBP in place of VBPC | ota1_gain | caught: the gain falls to 53.9 dB (ss_hot) to 55.6 dB (ff_hot) |
-| `half_tail` | OTA1's tail device at half its width | int1_slew | not caught: the slew stays at 114 V/us at ss_hot, above the 102 V/us row, because the design has about twice the row's slew. It is a listed miss in `signoff/pending` |
+| `bias_resistor` | the bias block's cascode resistor XRP at a tenth of its length, so VBPC sits about 58 mV below VBP | ota1_gain in `signoff/iglisma.toml` | caught: OTA1's gain falls to 51.0 dB (ss_hot) to 52.9 dB, against the 60 dB row |
+| `half_tail` | OTA1's tail device at half its width, in the schematic and the layout script | int1_slew in `signoff/iglisma.toml` | not caught: the extracted int1 still slews 102.09 V/us at ss_hot, just above the 102 V/us row, because the design has about 1.7 times the row's slew. It is a listed miss in `signoff/pending` |
+| `open_unit` | one Ci1 unit's top-plate via left out of the layout script | LVS in `signoff/int1.toml` | caught: the layout no longer matches the schematic |
+
+The figures are from the CI run named under Results.
 
 ## Commands
 
 You need ngspice, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with the
-packages in `requirements.txt`, and `signoff`, the sign-off command of this
-machine. Only a last line of `SIGNOFF PASS` from `signoff run` means the
+packages in `requirements.txt`, KLayout's Python module in `$PYTHON_EXE`,
+Magic and Netgen, and `signoff`, the sign-off command of this machine. Only a last line of `SIGNOFF PASS` from `signoff run` means the
 design is signed off; `SIGNOFF OPEN` means every failure is on the list in
 `signoff/pending`.
 
 | Command | What it does |
 | --- | --- |
-| `make run` | converts a -3 dBFS sine on transistors at tt and plots the sinc2-decoded output and both integrator outputs to `build/run/converted_sine.png` |
-| `make test` | runs what CI runs: the measurement tests (pytest) and `signoff run` on every configuration in `signoff/` |
+| `make run` | draws int1 and converts a -3 dBFS sine on transistors at tt and plots the sinc2-decoded output and both integrator outputs to `build/run/converted_sine.png` |
+| `make test` | runs what CI runs: the measurement tests (pytest), the int1 layout script and `signoff run` on every configuration in `signoff/` |
 
 CI calls `.ci/run`, which installs the Python packages, runs `make test` and
 prints `signoff/pending`. A full `signoff run` takes about 27 minutes on

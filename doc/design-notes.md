@@ -130,6 +130,12 @@ Figures are from schematic simulation unless a note says otherwise.
   -20 C, 3.6 V to a too-small time step at the bias input, with ngspice's
   default trapezoidal integration. The offset testbench now integrates with
   gear, and all ten samples at that crossing run.
+- With the extracted int1, the DC gain run at ss_cold stopped at 0.23 us on
+  a too-small time step at VDD, during the supply ramp. Gear integration got
+  through but did not finish a whole run in 30 minutes. The harness now
+  shunts every node to ground through 1 TOhm, which leaks about 1.5 pA at
+  1.5 V, and the first 0.6 us of every whole-modulator run at every corner
+  then completes with the trapezoidal method.
 - In the overload testbench a single sinc2 of 40 at ff_hot reads up to
   5.8 mV from -0.5 V long after the loop has recovered (2.7 mV of static
   error and the 1-bit ripple), so it never stays within the 5 mV band. The
