@@ -138,10 +138,14 @@ run of the schematic.
      - The only circuit fault, OTA1's tail at half width, cannot fail the
        slew row of a design with twice that slew, so no circuit fault was
        caught.
-     - The half-tail fault stays as a listed miss. A second fault wires the
-       gates of OTA1's PMOS cascodes to VBP in place of VBPC.
-     - ``cascode_gate`` fault: OTA1's gain falls to 53.9 to 55.6 dB at the
-       four corners (int1 testbench), so it fails ota1_gain.
+     - The half-tail fault stays as a listed miss. A second fault types the
+       bias block's cascode resistor XRP at a tenth of its length, so VBPC
+       sits about 58 mV below VBP. (Until int1 was drawn it wired OTA1's
+       PMOS cascode gates to VBP in the schematic, which no longer reaches
+       the testbenches once int1_ota is simulated from its layout.)
+     - ``bias_resistor`` fault: OTA1's gain on the extracted int1 falls to
+       51.0 to 52.9 dB at the four corners (int1 testbench), so it fails
+       ota1_gain.
      - covered
    * - R3-3
      - moderate
@@ -159,7 +163,7 @@ run of the schematic.
      - A short whole-modulator testbench: 40 cycles at 1.02 V, then -0.5 V,
        recovery within 200 cycles.
      - overload testbench and the project's row overload_recovery at every
-       corner, 106 to 129 cycles on the schematic. The decoded value is the
+       corner, 122 to 128 cycles with int1 extracted (CI run). The decoded value is the
        sinc2 of 40 averaged over 40 cycles (the decimator's sinc3), because
        a single sinc2 at ff_hot keeps up to 5.8 mV of ripple and static
        error at -0.5 V long after recovery.

@@ -33,6 +33,16 @@ def limits(config_paths):
     return rows
 
 
+def extracted_cells(values_path, bench):
+    """Cells that a bench's runs took from an extracted layout, read from the runs' cells.spice."""
+    cells = set()
+    for listing in Path(values_path).parent.glob(f"{bench}/*/cells.spice"):
+        for line in listing.read_text().splitlines():
+            if line.startswith("* ") and line.endswith(", extracted by Magic"):
+                cells.add(line[2:-len(", extracted by Magic")])
+    return sorted(cells)
+
+
 def table(values_path, config_paths, run_name):
     rows = limits(config_paths)
     found = defaultdict(dict)
@@ -53,8 +63,13 @@ def table(values_path, config_paths, run_name):
         cells = [" to ".join(f"{value:.4g}" for value in sorted(found[name][c])) if c in found[name] else ""
                  for c in CORNERS]
         limit = row["bound"] + (" (stretch)" if row["stretch"] else "")
+        # values.csv says "schematic" while any cell of a bench is one, so name the extracted cells
+        netlist = ", ".join(sorted(netlists[name]))
+        extracted = extracted_cells(values_path, row["figure"].split(".")[0])
+        if extracted:
+            netlist = f"{' and '.join(extracted)} extracted, the rest {netlist}"
         lines.append(f"| {name} | {row['figure']} | {limit} | " + " | ".join(cells)
-                     + f" | {row['unit']} | {', '.join(sorted(netlists[name]))} |")
+                     + f" | {row['unit']} | {netlist} |")
     missing = [name for name in rows if name not in found]
     if missing:
         lines += ["", "Not measured in this run: " + ", ".join(missing) + "."]

@@ -55,3 +55,12 @@ def test_comparison_refuses_a_garbled_file(tmp_path):
         assert "not a values.csv" in str(error)
     else:
         raise AssertionError("a garbled values.csv was read")
+
+
+def test_extracted_cells_are_named(tmp_path):
+    run = tmp_path / "int1" / "tt"
+    run.mkdir(parents=True)
+    (run / "cells.spice").write_text("* The cells of bench int1\n* int1_ota, extracted by Magic\n.subckt int1_ota\n")
+    text = run_table(tmp_path, '[[spec]]\nname = "gain"\nfigure = "int1.gain_db"\nmin = 60\nunit = "dB"\n',
+                     "gain,tt,70.5,dB,schematic\n")
+    assert "| dB | int1_ota extracted, the rest schematic |" in text

@@ -30,35 +30,41 @@ DC gain does not depend on a capacitor ratio.
 
 ## Results
 
-The table comes from one run of CI's script on a clean clone on 2026-12-23, and every figure
-in it is from the schematic, because no layout is extracted yet and the loop model is not
-built. `make results` writes it from the last sign-off run's
-`build/signoff/iglisma/spec/values.csv`. The offset row shows mean - 3 sigma and
-mean + 3 sigma over its 30 samples.
+The table comes from one run of CI's script on a clean clone of commit ecc3e32 on 2026-12-23
+(`HOME=$(mktemp -d) CI=true bash .ci/run`). The first integrator's two cells,
+int1_ota and int1_sc, are simulated from their extracted layout (capacitance
+only) in every testbench that holds them, and the other blocks from their
+schematics. The last column names the extracted cells of each row, because
+signoff's own record calls a testbench "schematic" while any cell in it is.
+`make results` writes the table from the last sign-off run's
+`build/signoff/iglisma/spec/values.csv`. The offset row shows mean - 3 sigma
+and mean + 3 sigma over its 30 samples. The loop model and the decimator are
+not built yet.
 
 Figures from `signoff run signoff/iglisma.toml`; the last column says which netlist was simulated.
 
 | Row | Figure | Limit | tt | ss_cold | ss_hot | ff_hot | Unit | Netlist |
 |---|---|---|---|---|---|---|---|---|
-| ota1_gain | int1.gain_db | >= 60 | 76.56 | 76.65 | 74.8 | 75.18 | dB | schematic |
-| ota1_gain_stretch | int1.gain_db | >= 70 (stretch) | 76.56 | 76.65 | 74.8 | 75.18 | dB | schematic |
-| int1_pole | int1.pole_mhz | >= 80 | 186.1 | 186.9 | 160.6 | 182.5 | MHz | schematic |
-| int1_slew | int1.slew_v_per_us | >= 102 | 230.8 | 214.7 | 200.1 | 243.9 | V/us | schematic |
-| int1_switch_rc | int1.rc_mhz | >= 80 | 976.3 | 687.4 | 563.9 | 1179 | MHz | schematic |
-| int1_pm | int1.pm_deg | >= 60 | 81.93 | 85.45 | 86.74 | 79.91 | deg | schematic |
-| int1_cm_pm | int1.cm_pm_deg | >= 45 | 92.76 | 91.87 | 92.26 | 94.27 | deg | schematic |
-| offset | offset.offset_mv | >= -8 <= 8 (3sigma, 30 samples) | -4.41 to 4.416 |  |  |  | mV | schematic |
+| ota1_gain | int1.gain_db | >= 60 | 76.56 | 76.64 | 74.79 | 75.19 | dB | int1_ota and int1_sc extracted, the rest schematic |
+| ota1_gain_stretch | int1.gain_db | >= 70 (stretch) | 76.56 | 76.64 | 74.79 | 75.19 | dB | int1_ota and int1_sc extracted, the rest schematic |
+| int1_pole | int1.pole_mhz | >= 80 | 166.7 | 167.9 | 144 | 162.7 | MHz | int1_ota and int1_sc extracted, the rest schematic |
+| int1_slew | int1.slew_v_per_us | >= 102 | 200.6 | 188 | 175.4 | 207.4 | V/us | int1_ota and int1_sc extracted, the rest schematic |
+| int1_switch_rc | int1.rc_mhz | >= 80 | 979.1 | 691.1 | 566.4 | 1182 | MHz | int1_ota and int1_sc extracted, the rest schematic |
+| int1_pm | int1.pm_deg | >= 60 | 84.13 | 87.14 | 88.15 | 82.5 | deg | int1_ota and int1_sc extracted, the rest schematic |
+| int1_cm_pm | int1.cm_pm_deg | >= 45 | 92.02 | 91.25 | 91.59 | 93.29 | deg | int1_ota and int1_sc extracted, the rest schematic |
+| offset | offset.offset_mv | >= -8 <= 8 (3sigma, 30 samples) | -3.768 to 3.775 |  |  |  | mV | int1_ota extracted, the rest schematic |
 | int2_pm | int2.pm_deg | >= 60 | 92.71 | 97.03 | 98.36 | 90.74 | deg | schematic |
 | int2_cm_pm | int2.cm_pm_deg | >= 45 | 90.91 | 92.36 | 92.78 | 90.59 | deg | schematic |
-| swing_int1 | swing.int1_peak_v | <= 1 | 0.7437 | 0.7189 | 0.8303 | 0.7366 | V | schematic |
-| swing_int2 | swing.int2_peak_v | <= 1 | 0.3784 | 0.4028 | 0.5374 | 0.4336 | V | schematic |
-| gain_error | dcgain.gain_error_pct | >= -2 <= 2 | 0.273 | 0.1196 | 0.05224 | 0.545 | % | schematic |
-| transfer | ramp.inl_pct_fs | <= 1 | 0.3097 |  |  |  | % FS | schematic |
-| power | power.power_mw | <= 8 | 5.861 |  |  |  | mW | schematic |
-| int1_pm_p1 | int1.pm_p1_deg | >= 45 | 79.2 | 83.84 | 85.05 | 76.36 | deg | schematic |
-| int1_cm_pm_p1 | int1.cm_pm_p1_deg | >= 45 | 97.46 | 96.81 | 97.44 | 99.35 | deg | schematic |
+| swing_int1 | swing.int1_peak_v | <= 1 | 0.7818 | 0.7187 | 0.7632 | 0.7602 | V | int1_ota and int1_sc extracted, the rest schematic |
+| swing_int2 | swing.int2_peak_v | <= 1 | 0.4563 | 0.3956 | 0.4648 | 0.4375 | V | int1_ota and int1_sc extracted, the rest schematic |
+| gain_error | dcgain.gain_error_pct | >= -2 <= 2 | 0.3243 | 0.08557 | 0.03557 | 0.5797 | % | int1_ota and int1_sc extracted, the rest schematic |
+| transfer | ramp.inl_pct_fs | <= 1 | 0.4032 |  |  |  | % FS | int1_ota and int1_sc extracted, the rest schematic |
+| power | power.power_mw | <= 8 | 5.903 |  |  |  | mW | int1_ota and int1_sc extracted, the rest schematic |
+| int1_pm_p1 | int1.pm_p1_deg | >= 45 | 81.99 | 86.03 | 86.99 | 79.8 | deg | int1_ota and int1_sc extracted, the rest schematic |
+| int1_cm_pm_p1 | int1.cm_pm_p1_deg | >= 45 | 97.04 | 96.41 | 96.98 | 98.7 | deg | int1_ota and int1_sc extracted, the rest schematic |
 | int2_pm_p1 | int2.pm_p1_deg | >= 45 | 70.33 | 70.64 | 70.92 | 70.02 | deg | schematic |
 | int2_cm_pm_p1 | int2.cm_pm_p1_deg | >= 45 | 80.89 | 79.74 | 80.79 | 82.69 | deg | schematic |
+| overload_recovery | overload.recovery_cycles | <= 200 | 128 | 122 | 124 | 126 | cycles | int1_ota and int1_sc extracted, the rest schematic |
 | clock_nonoverlap | clkgen.nonoverlap_ns | >= 0.8 <= 3 | 1.51 | 1.633 | 2.113 | 1.477 | ns | schematic |
 | comparator_delay | comparator.delay_ns | <= 6 | 1.439 | 1.595 | 2.033 | 1.38 | ns | schematic |
 | shifter_capture | lshift.capture_errors | <= 0 | 0 | 0 | 0 | 0 | bits | schematic |
@@ -95,9 +101,10 @@ design is signed off; `SIGNOFF OPEN` means every failure is on the list in
 | `make test` | runs what CI runs: the measurement tests (pytest), the int1 layout script and `signoff run` on every configuration in `signoff/` |
 
 CI calls `.ci/run`, which installs the Python packages, runs `make test` and
-prints `signoff/pending`. A full `signoff run` takes about 27 minutes on
+prints `signoff/pending`. A full `signoff run` takes about an hour on
 eight cores, because the whole-modulator testbenches simulate up to 500
-clock cycles of every transistor at each corner. `doc/runs/ci-time.md`
+clock cycles of every transistor at each corner, with the extracted first
+integrator. `doc/runs/ci-time.md`
 records where the time goes.
 
 ## Top cell

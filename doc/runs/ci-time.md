@@ -1,32 +1,44 @@
 # Where CI's time goes
 
-CI's script was run on a clean clone with an empty HOME and CI=true, on the
+CI's script was run on a clean clone of commit ecc3e32 with an empty HOME and CI=true, on the
 eight cores of the development machine, on 2026-12-23:
 
     HOME=$(mktemp -d) CI=true bash .ci/run
 
-It took 26 min 42 s of wall time and 9141 s of CPU, and exited 0 with
-`SIGNOFF OPEN`. The Python install and the measurement tests take a few
-seconds. `signoff run` spent 1425 s on the rows and 174 s on the two planted
-faults, each of which reruns the int1 testbench at the four corners.
+It took 60 min 18 s of wall time and exited 0, with `SIGNOFF OPEN` for
+`signoff/iglisma.toml` and `SIGNOFF PASS` for `signoff/int1.toml`. The Python
+install, the measurement tests and the layout script take a few seconds.
+In `signoff/iglisma.toml`, the rows took 3175 s and the two planted faults
+426 s, each fault rerunning the int1 testbench at the four corners.
+`signoff/int1.toml` (DRC, LVS, extraction, the OTA1 servo and the layout
+fault) took about 25 s.
 
 The time of each testbench run is the time between its deck and the end of
 its log, summed over its corners or samples. Each run is one ngspice thread.
 
 | Testbench | Runs | Summed run time | Longest run |
 | --- | --- | --- | --- |
-| dcgain | 4 corners | 2695 s | 685 s |
-| swing | 4 corners | 2386 s | 602 s |
-| offset | 30 samples at tt | 727 s | 26 s |
-| ramp | tt | 667 s | 667 s |
-| int2 | 4 corners | 595 s | 163 s |
-| int1 | 4 corners | 575 s | 174 s |
-| power | tt | 169 s | 169 s |
-| clkgen | 4 corners | 135 s | 35 s |
-| comparator | 4 corners | 57 s | 15 s |
-| lshift | 4 corners | 17 s | 5 s |
+| dcgain | 4 corners | 5694 s | 1448 s |
+| swing | 4 corners | 5213 s | 1328 s |
+| overload | 4 corners | 3469 s | 895 s |
+| offset | 30 samples at tt | 2744 s | 107 s |
+| int1 | 4 corners | 1858 s | 539 s |
+| ramp | tt | 1308 s | 1308 s |
+| int2 | 4 corners | 845 s | 234 s |
+| power | tt | 311 s | 311 s |
+| clkgen | 4 corners | 160 s | 43 s |
+| comparator | 4 corners | 68 s | 18 s |
+| lshift | 4 corners | 21 s | 6 s |
 
-The five whole-modulator runs of about 11 minutes (dcgain at four corners and
-the ramp) and the four swing runs of about 10 minutes set the wall time: with
-eight cores the nine longest runs need two rounds, so the rows cannot finish
-in much under 22 minutes however the short testbenches are placed.
+The run is twice the 30-minute aim. The thirteen whole-modulator runs of 15
+to 24 minutes (dcgain and swing at four corners, overload at four, the ramp)
+need two rounds on eight cores. Each is about twice as long as in the last CI
+run before int1 was drawn (longest dcgain 685 s, swing 602 s, on the
+schematic). A CI run with the extracted cells but before the harness gained
+its 1 TOhm node shunts took 1122 s and 1001 s for them. In that run the DC gain
+run at ss_cold failed at its start, and it was not separated how much of the
+difference comes from the shunts and how much from the load on the machine.
+The extracted int1 also doubles the int1 testbench and adds half to each
+offset sample, which the two faults then repeat. Shorter whole-modulator
+records or fewer corners for the overload are the levers left, and neither
+was taken here.
