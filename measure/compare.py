@@ -1,30 +1,10 @@
 """Schematic against extracted figures, from two signoff runs' spec/values.csv."""
 
 import argparse
-import csv
 import sys
 from pathlib import Path
 
-from measure.results import CORNERS, limits
-
-
-def read(values_path):
-    """Each row's values by corner, and the netlists that values.csv names for them.
-
-    values.csv names a bench "schematic" while any cell in it is, so a run on extracted int1 cells
-    beside schematic blocks is named that way too. The caller says which run is which.
-    """
-    found = {}
-    with open(values_path) as handle:
-        reader = csv.DictReader(handle)
-        if reader.fieldnames is None or not {"row", "where", "value", "netlist"} <= set(reader.fieldnames):
-            raise ValueError(f"{values_path}: not a values.csv of a signoff run")
-        for record in reader:
-            corner = record["where"].split(",")[0].split()[0]
-            entry = found.setdefault(record["row"], {}).setdefault(corner, {"values": [], "netlists": set()})
-            entry["values"].append(float(record["value"]))
-            entry["netlists"].add(record["netlist"])
-    return found
+from measure.results import CORNERS, limits, read_values
 
 
 def cell(entry):
@@ -33,8 +13,8 @@ def cell(entry):
 
 def table(schematic_path, extracted_path, config_paths, rows, schematic_run, extracted_run):
     bounds = limits(config_paths)
-    schematic = read(schematic_path)
-    extracted = read(extracted_path)
+    schematic = read_values(schematic_path)
+    extracted = read_values(extracted_path)
     lines = [f"Schematic figures from `{schematic_run}`, extracted figures from `{extracted_run}`.", "",
              "| Row | Figure | Limit | Corner | Schematic | Extracted | Change | Unit |",
              "|---|---|---|---|---|---|---|---|"]

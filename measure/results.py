@@ -8,7 +8,6 @@ import argparse
 import csv
 import sys
 import tomllib
-from collections import defaultdict
 from pathlib import Path
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
@@ -33,6 +32,26 @@ def limits(config_paths):
     return rows
 
 
+def read_values(values_path):
+    """Each row's values by corner, and the netlists that values.csv names for them.
+
+    A mismatch row's place reads "tt, 3sigma of 30 samples" and gives a low and a high bound.
+    values.csv names a bench "schematic" while any cell in it is, so a run on extracted int1 cells
+    beside schematic blocks is named that way too.
+    """
+    found = {}
+    with open(values_path) as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames is None or not {"row", "where", "value", "netlist"} <= set(reader.fieldnames):
+            raise ValueError(f"{values_path}: not a values.csv of a signoff run")
+        for record in reader:
+            corner = record["where"].split(",")[0].split()[0]
+            entry = found.setdefault(record["row"], {}).setdefault(corner, {"values": [], "netlists": set()})
+            entry["values"].append(float(record["value"]))
+            entry["netlists"].add(record["netlist"])
+    return found
+
+
 def extracted_cells(values_path, bench):
     """Cells that a bench's runs took from an extracted layout, read from the runs' cells.spice."""
     cells = set()
@@ -45,14 +64,7 @@ def extracted_cells(values_path, bench):
 
 def table(values_path, config_paths, run_name):
     rows = limits(config_paths)
-    found = defaultdict(dict)
-    netlists = defaultdict(set)
-    with open(values_path) as handle:
-        for record in csv.DictReader(handle):
-            # a mismatch row's place reads "tt, 3sigma of 30 samples" and gives a low and a high bound
-            corner = record["where"].split(",")[0].split()[0]
-            found[record["row"]].setdefault(corner, []).append(float(record["value"]))
-            netlists[record["row"]].add(record["netlist"])
+    found = read_values(values_path)
 
     lines = [f"Figures from `{run_name}`; the last column says which netlist was simulated.", "",
              "| Row | Figure | Limit | " + " | ".join(CORNERS) + " | Unit | Netlist |",
@@ -60,11 +72,11 @@ def table(values_path, config_paths, run_name):
     for name, row in rows.items():
         if name not in found:
             continue
-        cells = [" to ".join(f"{value:.4g}" for value in sorted(found[name][c])) if c in found[name] else ""
-                 for c in CORNERS]
+        cells = [" to ".join(f"{value:.4g}" for value in sorted(found[name][c]["values"])) if c in found[name]
+                 else "" for c in CORNERS]
         limit = row["bound"] + (" (stretch)" if row["stretch"] else "")
         # values.csv says "schematic" while any cell of a bench is one, so name the extracted cells
-        netlist = ", ".join(sorted(netlists[name]))
+        netlist = ", ".join(sorted(set().union(*(entry["netlists"] for entry in found[name].values()))))
         extracted = extracted_cells(values_path, row["figure"].split(".")[0])
         if extracted:
             netlist = f"{' and '.join(extracted)} extracted, the rest {netlist}"

@@ -46,7 +46,7 @@ def test_comparison_lists_both_runs(tmp_path):
 
 
 def test_comparison_refuses_a_garbled_file(tmp_path):
-    from measure.compare import read
+    from measure.results import read_values as read
     garbled = tmp_path / "values.csv"
     garbled.write_text("nothing here\n")
     try:
