@@ -1,0 +1,237 @@
+// Iglisma loop model
+
+module iglisma;
+
+  // settling window of each phase, out of the 25 ns half period
+  localparam real WINDOW_NS = 22.0;
+  localparam real PI = 3.14159265358979;
+  localparam real EULER = 2.71828182845905;
+  localparam real BOLTZMANN = 1.380649e-23;
+
+  // sampling capacitors, for kT/C
+  localparam real CS1_F = 1.0e-12;
+  localparam real CS2_F = 0.6e-12;
+  localparam real CD2_F = 0.4e-12;
+
+  // output jump per volt of bottom-plate step, the wrong way, before the OTA acts
+  // OTA1 jumps about 0.9 V on a full-reference step of 1.7 V. OTA2's figure is an estimate from
+  // its capacitive divider, because no bench measures it.
+  localparam real FEEDTHROUGH1 = 0.9 / 1.7;
+  localparam real FEEDTHROUGH2 = 0.6;
+
+  // Every value that a cycle reads is an element of a real array, mostly indexed by integrator
+  // (1 or 2), because Icarus reads array elements several times faster than plain variables or
+  // integers. For the same reason exp() is written as a power and the noise comes from queues.
+
+  // block figures, from plusargs
+  // An ideal figure arrives as a stand-in (400 dB of gain, 1e30 for the others), which the
+  // arithmetic takes as infinite, so the ideal loop's equations come out exactly.
+  real gain_db [1:2];
+  real pole_mhz [1:2];
+  real slew_v_per_us [1:2];
+  real rc_mhz [1:2];
+  real limit_v [1:2];
+  real vref, offset1_mv, temp_c, ota1_noise_nv;
+  integer seed, table_seed;
+
+  // capacitor ratios a1, c2, a2, and constants of the run
+  real ratio [1:3];
+  real reference [0:0];
+  real offset [1:1];
+  real leak [1:2];
+  real gain [1:2];
+  real push [1:2];
+  real decay [1:2];
+  real linear [1:2];
+  real reach [1:2];
+  real slewed [1:2];
+  real scale [1:2];
+  real keep [1:2];
+  real residue [1:2];
+  real sigma [1:2];
+  real floor [1:2];
+  real noisy [0:0];
+
+  // loop state: integrator outputs at the end of phase 2, DOUT (0 or 1) and the DAC level
+  real x [1:2];
+  real dout [0:0];
+  real dac [0:0];
+  real clipped [0:0];
+
+  // DOUT replayed from a record, 0 or 1, or -1 while the loop decides for itself
+  real replayed [0:0];
+
+  // working values of one cycle
+  real sample [1:2];
+  real step [1:2];
+  real target [1:2];
+  real error [1:2];
+  real noise [1:2];
+
+  // Gaussian deviates for each integrator
+  // $dist_normal is too slow to call twice a cycle. The tables grow from the seed as runs need
+  // them, and each run takes a copy that it reads in cycle order, so every run with the same
+  // seed has the same noise.
+  real deviates1 [$];
+  real deviates2 [$];
+  real draws1 [$];
+  real draws2 [$];
+
+  function real figure(input string name);
+    real value;
+    if (!$value$plusargs({name, "=%f"}, value))
+      $fatal(1, "iglisma: plusarg +%s missing", name);
+    figure = value;
+  endfunction
+
+  // read the block figures
+  task configure;
+    integer i, noise_on;
+    vref = figure("vref");
+    gain_db[1] = figure("gain1_db");
+    gain_db[2] = figure("gain2_db");
+    pole_mhz[1] = figure("pole1_mhz");
+    pole_mhz[2] = figure("pole2_mhz");
+    slew_v_per_us[1] = figure("slew1_v_per_us");
+    slew_v_per_us[2] = figure("slew2_v_per_us");
+    rc_mhz[1] = figure("rc1_mhz");
+    rc_mhz[2] = figure("rc2_mhz");
+    limit_v[1] = figure("limit1_v");
+    limit_v[2] = figure("limit2_v");
+    offset1_mv = figure("offset1_mv");
+    temp_c = figure("temp_c");
+    ota1_noise_nv = figure("ota1_noise_nv");
+    if (!$value$plusargs("noise=%d", noise_on)) $fatal(1, "iglisma: plusarg +noise missing");
+    if (!$value$plusargs("seed=%d", seed)) $fatal(1, "iglisma: plusarg +seed missing");
+    noisy[0] = noise_on;
+    table_seed = seed;
+    reference[0] = vref;
+    offset[1] = offset1_mv * 1.0e-3;
+
+    // settling over the window, slewing first while the error is large
+    // From an error e the OTA slews at s until e is down to s tau, then decays with tau. The
+    // error left is e - s window if it slews throughout, else s tau exp(e / (s tau) - 1)
+    // exp(-window / tau), which is scale exp(e / linear).
+    for (i = 1; i <= 2; i = i + 1) begin : settling
+      real tau_ns, slew_v_per_ns;
+      tau_ns = 1.0e3 / (2.0 * PI * pole_mhz[i]) + 1.0e3 / (2.0 * PI * rc_mhz[i]);
+      slew_v_per_ns = slew_v_per_us[i] * 1.0e-3;
+      decay[i] = $exp(-WINDOW_NS / tau_ns);
+      linear[i] = slew_v_per_ns * tau_ns;
+      slewed[i] = slew_v_per_ns * WINDOW_NS;
+      reach[i] = linear[i] + slewed[i];
+      scale[i] = linear[i] * decay[i] / EULER;
+
+      // incomplete sampling in phase 1, and the output limits
+      residue[i] = $exp(-WINDOW_NS * 2.0 * PI * rc_mhz[i] * 1.0e-3);
+      keep[i] = 1.0 - residue[i];
+      floor[i] = -limit_v[i];
+    end
+  endtask
+
+  // set the capacitor ratios and what depends on them
+  task coefficients(input real a1, input real c2, input real a2);
+    real open_loop1, open_loop2, transfer1, transfer2, kt;
+    ratio[1] = a1;
+    ratio[2] = c2;
+    ratio[3] = a2;
+
+    // finite gain: leakage of the held charge and a short transfer
+    open_loop1 = 10.0 ** (gain_db[1] / 20.0);
+    open_loop2 = 10.0 ** (gain_db[2] / 20.0);
+    transfer1 = 1.0 / (1.0 + (1.0 + a1) / open_loop1);
+    transfer2 = 1.0 / (1.0 + (1.0 + c2 + a2) / open_loop2);
+    leak[1] = (1.0 + 1.0 / open_loop1) * transfer1;
+    leak[2] = (1.0 + 1.0 / open_loop2) * transfer2;
+    gain[1] = transfer1 * a1;
+    gain[2] = transfer2;
+
+    // jump per volt of step, OTA2's step being the capacitor-weighted mean
+    push[1] = FEEDTHROUGH1;
+    push[2] = FEEDTHROUGH2 / (c2 + a2);
+
+    // kT/C of each differential pair of capacitors, Cs1 sampling twice a cycle
+    // OTA1's noise is an estimate: the .noise density at the held operating point over the
+    // noise bandwidth of the phase 2 loop, because ngspice has no periodic noise analysis.
+    kt = BOLTZMANN * (temp_c + 273.15);
+    sigma[1] = $sqrt(2.0 * 2.0 * kt / CS1_F
+                     + (ota1_noise_nv * 1.0e-9) ** 2 * PI / 2.0 * pole_mhz[1] * 1.0e6);
+    sigma[2] = $sqrt(c2 * c2 * 2.0 * kt / CS2_F + a2 * a2 * 2.0 * kt / CD2_F);
+  endtask
+
+  // start a run of some cycles from a given state
+  task start(input real x1_start, input real x2_start, input integer cycles);
+    x[1] = x1_start;
+    x[2] = x2_start;
+    dac[0] = 0.0;
+    clipped[0] = 0.0;
+    replayed[0] = -1.0;
+    noise[1] = 0.0;
+    noise[2] = 0.0;
+
+    // draw the deviates this run needs and no earlier run did
+    // $dist_normal gives integers, so it is drawn at a millionth of its deviation.
+    while (noisy[0] > 0.0 && deviates1.size() < cycles) begin
+      deviates1.push_back($dist_normal(table_seed, 0, 1000000) * 1.0e-6);
+      deviates2.push_back($dist_normal(table_seed, 0, 1000000) * 1.0e-6);
+    end
+    draws1 = deviates1;
+    draws2 = deviates2;
+  endtask
+
+  // one clock cycle: decide, then both phases
+  task cycle(input real u);
+
+    // phase 1: Cs1 charges from the last DAC level toward the input, Cs2 toward x1
+    sample[1] = residue[1] * dac[0] + keep[1] * u;
+    sample[2] = keep[2] * x[1];
+
+    // compare x2 at the rising edge of phase 1, unless DOUT is replayed
+    if (replayed[0] >= 0.0) dout[0] = replayed[0];
+    else if (x[2] < 0.0) dout[0] = 0.0;
+    else dout[0] = 1.0;
+    dac[0] = (dout[0] + dout[0] - 1.0) * reference[0];
+
+    // take this cycle's noise of both integrators
+    if (noisy[0] > 0.0) begin
+      noise[1] = sigma[1] * draws1.pop_front();
+      noise[2] = sigma[2] * draws2.pop_front();
+    end
+
+    // phase 2: the charge-conserving targets, c2 and a2 weighting OTA2's step
+    step[1] = sample[1] + offset[1] + noise[1] - dac[0];
+    step[2] = ratio[2] * sample[2] - ratio[3] * dac[0] + noise[2];
+    target[1] = leak[1] * x[1] + gain[1] * step[1];
+    target[2] = leak[2] * x[2] + gain[2] * step[2];
+
+    // OTA1 jumps, slews and settles toward its target
+    // The error after the jump shrinks at the slew rate until it is within the linear range,
+    // then with the combined time constant for the rest of the window.
+    error[1] = target[1] - x[1] + push[1] * step[1];
+    if (error[1] > reach[1]) error[1] = error[1] - slewed[1];
+    else if (error[1] > linear[1]) error[1] = scale[1] * EULER ** (error[1] / linear[1]);
+    else if (error[1] >= -linear[1]) error[1] = error[1] * decay[1];
+    else if (error[1] > -reach[1]) error[1] = -scale[1] * EULER ** (-error[1] / linear[1]);
+    else error[1] = error[1] + slewed[1];
+    x[1] = target[1] - error[1];
+
+    // and so does OTA2
+    error[2] = target[2] - x[2] + push[2] * step[2];
+    if (error[2] > reach[2]) error[2] = error[2] - slewed[2];
+    else if (error[2] > linear[2]) error[2] = scale[2] * EULER ** (error[2] / linear[2]);
+    else if (error[2] >= -linear[2]) error[2] = error[2] * decay[2];
+    else if (error[2] > -reach[2]) error[2] = -scale[2] * EULER ** (-error[2] / linear[2]);
+    else error[2] = error[2] + slewed[2];
+    x[2] = target[2] - error[2];
+
+    // clip at the OTA output limits
+    if (x[1] > limit_v[1] || x[1] < floor[1] || x[2] > limit_v[2] || x[2] < floor[2]) begin
+      clipped[0] = clipped[0] + 1.0;
+      if (x[1] > limit_v[1]) x[1] = limit_v[1];
+      if (x[1] < floor[1]) x[1] = floor[1];
+      if (x[2] > limit_v[2]) x[2] = limit_v[2];
+      if (x[2] < floor[2]) x[2] = floor[2];
+    end
+  endtask
+
+endmodule
