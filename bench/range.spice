@@ -1,0 +1,126 @@
+* OTA output range and OTA1 noise in a DC servo
+.include $ROOT/ip/bias.spice
+
+* Each OTA's outputs are fed back through 1 GOhm and 1 F to the input that opposes it, with a
+* target source in the path, so the output difference follows the target while the gain holds.
+* An ideal common-mode servo drives CMC. The output range is where the gain at 100 Hz has fallen
+* 20 dB below its value at zero output.
+.options method=gear reltol=1e-4
+
+vdd vdd 0 {vdd}
+iref vdd iref 20u
+xbias vdd 0 iref vbp vbpc vbn vbnc bias
+
+* OTA1 with the integrator's feedback load
+xota1 vdd 0 inp1 inn1 outp1 outn1 cmc1 vbp vbpc vbn vbnc int1_ota
+cload1_p outp1 0 1p
+cload1_n outn1 0 1p
+vt1_p outn1 tp1 dc 0
+rfb1_p tp1 fbp1 1g
+cfb1_p fbp1 0 1
+vin1_p inp1 fbp1 dc 0 ac 0.5
+vt1_n outp1 tn1 dc 0
+rfb1_n tn1 fbn1 1g
+cfb1_n fbn1 0 1
+vin1_n inn1 fbn1 dc 0 ac -0.5
+bcmc1 cmc1 0 v = v(vbn) + 10 * ((v(outp1) + v(outn1)) / 2 - 1.5)
+
+* OTA2 with the comparator's input and its feedback load
+xota2 vdd 0 inp2 inn2 outp2 outn2 cmc2 vbp vbpc vbn vbnc int2_ota
+cload2_p outp2 0 0.6p
+cload2_n outn2 0 0.6p
+vt2_p outn2 tp2 dc 0
+rfb2_p tp2 fbp2 1g
+cfb2_p fbp2 0 1
+vin2_p inp2 fbp2 dc 0 ac 0.5
+vt2_n outp2 tn2 dc 0
+rfb2_n tn2 fbn2 1g
+cfb2_n fbn2 0 1
+vin2_n inn2 fbn2 dc 0 ac -0.5
+bcmc2 cmc2 0 v = v(vbn) + 10 * ((v(outp2) + v(outn2)) / 2 - 1.5)
+
+.nodeset v(outp1)=1.5 v(outn1)=1.5 v(outp2)=1.5 v(outn2)=1.5
+
+.control
+set num_threads=1
+
+* OTA1's input noise at the held operating point, at 100 kHz inside the band
+op
+noise v(outp1, outn1) vin1_p dec 1 100k 100k
+setplot noise1
+let density = mean(inoise_spectrum) * 1e9
+set ota1_noise_nv = "$&density"
+
+* Counters must live in the const plot, so that every later op plot sees them.
+setplot const
+
+* step the target out from zero in both directions, 100 mV at a time
+foreach direction 1 -1
+  set found1 = -1
+  set found2 = -1
+  let k = 0
+  while k le 35
+    let half = $direction * 0.05 * k
+    alter vt1_p dc = $&half
+    alter vt2_p dc = $&half
+    let half = -half
+    alter vt1_n dc = $&half
+    alter vt2_n dc = $&half
+    op
+    ac lin 1 100 100
+    let gain1 = db((v(outp1) - v(outn1)) / (v(inp1) - v(inn1)))
+    let gain2 = db((v(outp2) - v(outn2)) / (v(inp2) - v(inn2)))
+    let reach = 0.1 * (k - 1)
+    if k eq 0
+      set zero1 = "$&gain1"
+      set zero2 = "$&gain2"
+    end
+    if $found1 lt 0
+      if gain1 lt $zero1 - 20
+        set found1 = "$&reach"
+      end
+    end
+    if $found2 lt 0
+      if gain2 lt $zero2 - 20
+        set found2 = "$&reach"
+      end
+    end
+    let k = k + 1
+    if $found1 ge 0
+      if $found2 ge 0
+        break
+      end
+    end
+  end
+  if $found1 lt 0
+    echo "range: OTA1 kept its gain out to 3.5 V"
+    set found1 = 3.5
+  end
+  if $found2 lt 0
+    echo "range: OTA2 kept its gain out to 3.5 V"
+    set found2 = 3.5
+  end
+  if $direction eq 1
+    set up1 = $found1
+    set up2 = $found2
+  else
+    set down1 = $found1
+    set down2 = $found2
+  end
+end
+
+* figures, the smaller of the two directions
+echo "range: OTA1 $up1 V up and $down1 V down, OTA2 $up2 V up and $down2 V down, gains at zero $zero1 and $zero2 dB"
+let limit1 = $up1
+if $down1 lt $up1
+  let limit1 = $down1
+end
+let limit2 = $up2
+if $down2 lt $up2
+  let limit2 = $down2
+end
+echo "ota1_noise_nv = $ota1_noise_nv"
+echo "limit1_v = $&limit1"
+echo "limit2_v = $&limit2"
+.endc
+.end

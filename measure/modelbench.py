@@ -1,0 +1,176 @@
+"""Loop model benches: block testbenches at the corner, then the model.
+
+Run by signoff as command benches, `python3 -m measure.modelbench model` or `agreement`, in
+the project's root. Each run simulates its own block testbenches through signoff's header
+and netlist, so no figure is carried from another bench or corner.
+"""
+
+import argparse
+import json
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import blocks, ratios
+from .post import BEFORE_EDGE, BenchError, clock_edges, decisions, window
+from .waveform import WaveformError, read_wrdata, sample
+
+STEPS = (0.25, 0.85, 1.45, 1.7)
+TRANSFERS = ("transfer_025", "transfer_085", "transfer_145", "transfer_170")
+AGREEMENT_NAMES = ["clk", "clko", "dout", "inp", "inn", "x1p", "x1n"]
+# The window starts where the input crosses zero and x1 is near zero, so an error in a1 moves
+# the peak by about its own size. From a start near a peak it moves it by up to twice that.
+START_CYCLES = 40
+WINDOW_CYCLES = 80
+
+
+def first_integrator(env):
+    int1 = blocks.simulate(blocks.ROOT / "bench/int1.spice", "int1",
+                           ["gain_db", "pole_mhz", "slew_v_per_us", "rc_mhz", *TRANSFERS], env)
+    offset = blocks.simulate(blocks.ROOT / "bench/offset.spice", "offset", ["offset_mv"], env)
+    return int1, offset
+
+
+def parameters(env, second=True):
+    """Model parameters from the block testbenches at this corner.
+
+    With second False, OTA2 keeps the ideal model's figures: the agreement replay never
+    reads x2.
+    """
+    from . import model
+
+    corner = env["SIGNOFF_CORNER"]
+    caps = ratios.from_netlist(env)
+    int1, offset = first_integrator(env)
+    span = blocks.simulate(blocks.ROOT / "bench/range.spice", "range",
+                           ["limit1_v", "limit2_v", "ota1_noise_nv"], env)
+    params = dict(model.IDEAL)
+    params.update({
+        "a1": caps["a1"], "c2": caps["c2"], "a2": caps["a2"],
+        "gain1_db": int1["gain_db"], "pole1_mhz": int1["pole_mhz"],
+        "slew1_v_per_us": int1["slew_v_per_us"], "rc1_mhz": int1["rc_mhz"],
+        "offset1_mv": offset["offset_mv"],
+        "limit1_v": span["limit1_v"], "limit2_v": span["limit2_v"],
+        "ota1_noise_nv": span["ota1_noise_nv"], "temp_c": float(env["SIGNOFF_TEMP"]),
+    })
+    if second:
+        int2 = blocks.simulate(blocks.ROOT / "bench/int2.spice", "int2",
+                               ["gain_db", "pole_mhz", "c2", "a2"], env)
+        params.update({"gain2_db": int2["gain_db"], "pole2_mhz": int2["pole_mhz"]})
+        print(f"model: int2 testbench's settled c2 {int2['c2']:.5f} and a2 {int2['a2']:.5f}, "
+              f"netlist's {caps['c2']:.5f} and {caps['a2']:.5f}", flush=True)
+    print(f"model: parameters at {corner}", flush=True)
+    for key, value in params.items():
+        print(f"model:   {key} {value}", flush=True)
+    return params, int1
+
+
+def transfer_check(params, int1):
+    """Largest difference between the model's and the int1 testbench's transfer fractions."""
+    from . import model
+
+    fractions = model.transfer_fractions(params, STEPS)
+    errors = []
+    for step, name, fraction in zip(STEPS, TRANSFERS, fractions):
+        errors.append(abs(fraction - int1[name]))
+        print(f"model: transfer of a {step} V step {fraction:.6f} on the model, "
+              f"{int1[name]:.6f} on transistors", flush=True)
+    return max(errors)
+
+
+def run_model(params, work):
+    """The model's figures at these parameters, printed as they come."""
+    path = work / "params.json"
+    path.write_text(json.dumps(params, indent=1) + "\n")
+    command = [sys.executable, "-m", "measure.model", "figures", "--params", str(path),
+               "--work", str(work / "model")]
+    result = subprocess.run(command, cwd=blocks.ROOT, capture_output=True, text=True)
+    sys.stdout.write(result.stdout)
+    sys.stderr.write(result.stderr)
+    if result.returncode != 0:
+        raise blocks.BlockError(f"model: measure.model figures exited with {result.returncode}")
+
+
+def model_bench():
+    env = blocks.environment()
+    work = Path(env["SIGNOFF_DIR"])
+    params, int1 = parameters(env)
+    print(f"transfer_error = {transfer_check(params, int1):.6g}", flush=True)
+    run_model(params, work)
+
+
+def transistor_record(env):
+    """x1 at the end of each phase 2, the sampled input and DOUT of the agreement record."""
+    blocks.simulate(blocks.ROOT / "bench/agreement.spice", "agreement_tran", [], env, minutes=40)
+    path = Path(env["SIGNOFF_DIR"]) / "agreement_tran" / "agreement.txt"
+    time, wave = read_wrdata(path, AGREEMENT_NAMES)
+    rising, falling = clock_edges(time, wave["clk"])
+
+    # Phase 2 of cycle n ends at rising edge n + 1, phase 1 at falling edge n.
+    count = WINDOW_CYCLES
+    ends = window(rising, START_CYCLES, count + 1, "clock cycles") - BEFORE_EDGE
+    sampled = window(falling, START_CYCLES, count, "clock cycles") - BEFORE_EDGE
+    x1 = sample(time, wave["x1p"] - wave["x1n"], ends)
+    inputs = sample(time, wave["inp"] - wave["inn"], sampled)
+    instants, bits = decisions(time, wave["clko"], wave["dout"])
+
+    # DOUT of cycle n is read at CLKO's falling edge inside it, between the two ends
+    chosen = []
+    for start, stop in zip(ends[:-1], ends[1:]):
+        inside = np.nonzero((instants > start) & (instants < stop))[0]
+        if inside.size != 1:
+            raise BenchError(f"agreement: {inside.size} CLKO falling edges in the cycle "
+                             f"from {start * 1e9:.1f} ns")
+        chosen.append(bits[inside[0]])
+    return x1, inputs, np.array(chosen)
+
+
+def agreement_bench():
+    from . import model
+
+    env = blocks.environment()
+    params, _ = parameters(env, second=False)
+    x1, inputs, bits = transistor_record(env)
+
+    # The integrator inverts, so its output is compared with its sign checked first
+    feedback = 2 * bits - 1
+    steps = np.diff(x1)
+    drive = inputs - feedback * params["vref"]
+    orientation = np.sign(np.dot(steps, drive))
+    if orientation == 0:
+        raise BenchError("agreement: x1 does not follow the input and DOUT")
+    print(f"agreement: x1 moves {'with' if orientation > 0 else 'against'} "
+          f"u - v Vref on transistors", flush=True)
+    measured = orientation * x1
+
+    replayed = np.asarray(model.replay(params, inputs, bits, measured[0], 0.0))
+    if replayed.size != bits.size:
+        raise BenchError(f"agreement: replay gave {replayed.size} samples for {bits.size} cycles")
+    peak_tran = np.max(np.abs(measured[1:]))
+    peak_model = np.max(np.abs(replayed))
+    error = 100 * (peak_model - peak_tran) / peak_tran
+    print(f"agreement: x1 peak {peak_tran:.4f} V on transistors, {peak_model:.4f} V replayed, "
+          f"worst sample difference {np.max(np.abs(replayed - measured[1:])) * 1e3:.2f} mV",
+          flush=True)
+    print(f"int1_peak_tran_v = {peak_tran:.6g}")
+    print(f"int1_peak_model_v = {peak_model:.6g}")
+    print(f"int1_peak_err_signed_pct = {error:.6g}")
+    print(f"int1_peak_err_pct = {abs(error):.6g}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m measure.modelbench")
+    parser.add_argument("bench", choices=["model", "agreement"])
+    args = parser.parse_args(argv)
+    try:
+        model_bench() if args.bench == "model" else agreement_bench()
+    except (blocks.BlockError, ratios.RatioError, BenchError, WaveformError) as error:
+        print(f"{args.bench}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
