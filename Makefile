@@ -6,7 +6,7 @@ PDK_ROOT ?= /opt/pdk
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNED := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: run test pytest gds signoff results plots layout-plots dr9 clean
+.PHONY: run test pytest gds signoff results plots layout-plots dr9 decimator spectrum model-ratios clean
 
 # convert a -3 dBFS sine on transistors at tt and plot the decoded output
 run: gds
@@ -37,6 +37,7 @@ results:
 plots:
 	$(PYTHON) -m measure.plot sine build/signoff/iglisma/spec/swing/tt --out doc/plots
 	$(PYTHON) -m measure.plot ramp build/signoff/iglisma/spec/ramp/tt --out doc/plots
+	$(PYTHON) -m measure.plot model build/signoff/iglisma/spec/model/tt --out doc/plots
 
 # pictures of int1's two cells for the README
 layout-plots: gds
@@ -49,6 +50,21 @@ dr9:
 	signoff sim doc/runs/dr9-reltol.toml int1 --corner tt
 	sed 's/reltol=1e-4/reltol=1e-6/' bench/ota1.spice > build/dr9/ota1-reltol.spice
 	signoff sim doc/runs/dr9-servo.toml ota1 --corner tt
+
+# 4198 cycles on transistors at tt, int1 extracted, and the SNDR of the last 4096 decisions
+spectrum: gds
+	signoff sim doc/runs/spectrum.toml spectrum --corner tt --out build/spectrum
+
+# the ideal loop's peak SNDR at the plan's ratios and at the alternatives in doc/runs/model-sndr.md
+model-ratios:
+	$(PYTHON) -m measure.model ideal --a1 0.333333333 --c2 0.4 --a2 0.266666667
+	$(PYTHON) -m measure.model ideal --a1 0.333333333 --c2 0.375 --a2 0.25
+	$(PYTHON) -m measure.model ideal --a1 0.307692308 --c2 0.4 --a2 0.266666667
+
+# the decimator's testbenches and its OpenROAD flow, outside signoff
+decimator:
+	$(PYTHON) -m measure.decimator bench --work build/decimator/bench
+	$(PYTHON) -m measure.decimator flow --work build/decimator/flow
 
 clean:
 	rm -rf build

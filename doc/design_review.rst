@@ -24,8 +24,8 @@ run of the schematic.
        reads 34.6 dB instead of about 60.5 dB.
      - Noise is summed from bin 4 upward.
      - SNDR measurement test: a sine with 8 mV added reads within 0.1 dB of
-       the same sine without it.
-     - to come
+       the same sine without it (``tests/test_sndr.py``).
+     - covered
    * - DR2
      - serious
      - Comparing two-period peaks of a chaotic loop fails a perfect model at
@@ -33,8 +33,12 @@ run of the schematic.
      - The model's integrators replay the transistors' own DOUT on the same
        input samples, from the same start state, noise off.
      - Agreement bench: under 2% change for 0.5 mV offset or another seed,
-       about 10% for a 10% error planted in a1.
-     - to come
+       about 10% for a 10% error planted in a1. ``tests/test_model.py`` runs
+       these on the model with its own noisy record standing in for the
+       transistors, over the bench's window (start at cycle 40, 80 cycles):
+       0.56% for 0.5 mV, 0.12% for another seed, 10.0% for a1 10% off. Over
+       320 cycles after 100 the -0.5 mV case moves 4.2%, a listed miss.
+     - covered, one listed miss
    * - DR3
      - moderate
      - Swing over two periods after start-up reads about 12% below the
@@ -43,7 +47,8 @@ run of the schematic.
        long-run peaks too.
      - swing bench record length (100 + 320 cycles); model long-run peaks to
        come.
-     - covered (swing), to come (model)
+     - covered; the model bench prints int1_peak_v and int2_peak_v of a
+       65536-cycle run
    * - DR4
      - serious
      - Slew as the largest dV/dt reads the feedthrough jump (1540 V/us for a
@@ -59,9 +64,10 @@ run of the schematic.
        with step size and HD3 rises.
      - Slew budget 200 V/us at the worst corner, tail at least 0.28 mA;
        transfer fractions printed at four step sizes.
-     - int1 bench transfer fractions at every corner; the model's check
-       against them to come.
-     - covered (bench), to come (model)
+     - int1 bench transfer fractions at every corner; the model bench prints
+       transfer_error, the largest difference from its own int1 run, held to
+       1e-3 by the model_transfer row.
+     - covered
    * - DR6
      - serious
      - The switch resistance in series with Cs1 lowers the settling pole of a
@@ -112,9 +118,11 @@ run of the schematic.
      - A single-tone SNDR scatters by 1.7 dB around the model_sndr row.
      - SNDR is the mean over eight coherent tones, peak over amplitude; the
        model prints its ideal-parameter figure.
-     - Model bench ideal-parameter figure at every corner; spread over seeds
-       under 0.1 dB.
-     - to come
+     - Model bench ideal-parameter figure (sndr_ideal_db) at every corner;
+       spread over seeds under 0.1 dB in ``tests/test_model.py``, which reads
+       0.45 dB for seeds 1 to 4 at -4 dBFS with kT/C noise at 27 C, because
+       the noise reorders the loop's chaotic quantization noise.
+     - ideal figure covered; the spread is a listed miss
    * - R2-1
      - serious
      - OTA2 in P1 has no sampling capacitor on its summing node, so its loop

@@ -67,6 +67,54 @@ def ramp_error(run, out, skip=60):
     return save(figure, out / "ramp_error.png")
 
 
+def model_sndr(params_path, out):
+    """Model SNDR over amplitude: scaled coefficients in the three mismatch cases, and unity."""
+    from . import model, sndr
+
+    params = model.load_params(params_path)
+    cases = {"nominal": model.scaled(params, 1.0), "every coefficient +3%": model.scaled(params, 1.03),
+             "every coefficient -3%": model.scaled(params, 0.97), "unity coefficients": model.UNITY}
+    print(f"sweeping the model at the parameters of {params_path}: 4 cases, 13 amplitudes, 8 tones")
+    sweeps = model.sndr_sweeps(params, cases)
+
+    figure, axis = plt.subplots(figsize=(7, 3.5))
+    for name, sweep in sweeps.items():
+        axis.plot(sweep.amplitudes_dbfs, sweep.means_db, marker="o", markersize=3,
+                  label=f"{name}, peak {sweep.peak_db:.2f} dB")
+    axis.axhline(60, color="0.6", linewidth=0.6, linestyle="--")
+    axis.set_xlabel("input (dBFS)")
+    axis.set_ylabel("SNDR, 250 kHz band (dB)")
+    axis.legend(loc="lower right", fontsize="small")
+    figure.tight_layout()
+    return save(figure, out / "model_sndr.png")
+
+
+def model_spectrum(params_path, out, amplitude_dbfs=-4.0, bin=163):
+    """Spectrum of the model's DOUT at one tone, Blackman-Harris window."""
+    from scipy.signal.windows import blackmanharris
+
+    from . import model, sndr
+
+    params = model.load_params(params_path)
+    bits = model.stream(params, sndr.RECORD, amplitude_dbfs, bin)
+    samples = 2.0 * bits - 1.0
+    window = blackmanharris(sndr.RECORD, sym=False)
+    spectrum = np.abs(np.fft.rfft(samples * window)) ** 2
+    spectrum /= spectrum[bin - 4:bin + 5].sum()
+    frequency = np.arange(spectrum.size) * 20e6 / sndr.RECORD
+    level = 10 * np.log10(spectrum + 1e-30) + 10 * np.log10(10 ** (amplitude_dbfs / 10))
+
+    figure, axis = plt.subplots(figsize=(7, 3.5))
+    axis.semilogx(frequency[1:], level[1:], linewidth=0.5)
+    axis.axvline(250e3, color="0.6", linewidth=0.6, linestyle="--")
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("power per bin (dBFS)")
+    axis.set_title(f"model, {amplitude_dbfs:g} dBFS at {bin * 20e6 / sndr.RECORD / 1e3:.1f} kHz, "
+                   f"SNDR {sndr.sndr_db(samples, bin):.1f} dB", fontsize="medium")
+    figure.tight_layout()
+    return save(figure, out / "model_spectrum.png")
+
+
 def save(figure, path):
     path.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(path, dpi=90)
@@ -77,8 +125,8 @@ def save(figure, path):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="measure.plot")
-    parser.add_argument("kind", choices=["sine", "ramp"])
-    parser.add_argument("run", help="run folder of the swing or ramp bench")
+    parser.add_argument("kind", choices=["sine", "ramp", "model"])
+    parser.add_argument("run", help="run folder of the swing, ramp or model bench")
     parser.add_argument("--out", default="build/run", help="folder for the plot")
     options = parser.parse_args(argv)
 
@@ -86,8 +134,11 @@ def main(argv=None):
     print(f"plotting the {options.kind} record in {run}")
     if options.kind == "sine":
         converted_sine(run, out)
-    else:
+    elif options.kind == "ramp":
         ramp_error(run, out)
+    else:
+        model_sndr(run / "params.json", out)
+        model_spectrum(run / "params.json", out)
     return 0
 
 

@@ -202,9 +202,23 @@ def overload(directory, skip, level, hold, length=40, average=1, tolerance=0.01)
     }
 
 
+def spectrum(directory, skip, length=4096, bin=11):
+    """SNDR of the transistors' own bitstream: the last length decisions after skip."""
+    from .sndr import SndrError, sndr_db
+
+    time, wave = read_wrdata(directory / "spectrum.txt", ["clko", "dout", "inp", "inn"])
+    _, bits = decisions(time, wave["clko"], wave["dout"])
+    record = window(bits, skip, length, "decisions")
+    try:
+        value = sndr_db(2.0 * record - 1.0, bin, length)
+    except SndrError as error:
+        raise BenchError(f"spectrum: {error}") from None
+    return {"sndr_db": value, "ones_fraction": np.mean(record), "decisions": bits.size}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="measure.post")
-    parser.add_argument("bench", choices=["swing", "dcgain", "ramp", "overload"])
+    parser.add_argument("bench", choices=["swing", "dcgain", "ramp", "overload", "spectrum"])
     parser.add_argument("--skip", type=int, required=True, help="start-up cycles left out")
     parser.add_argument("--cycles", type=int, default=320, help="swing: cycles measured")
     parser.add_argument("--guard", type=int, default=20, help="dcgain: cycles left out after the step")
@@ -227,6 +241,8 @@ def main(argv=None):
             figures = dcgain(directory, options.skip, options.guard)
         elif options.bench == "ramp":
             figures = ramp(directory, options.skip, options.length, options.span)
+        elif options.bench == "spectrum":
+            figures = spectrum(directory, options.skip)
         else:
             figures = overload(directory, options.skip, options.level, options.hold,
                                options.length, options.average)

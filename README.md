@@ -38,8 +38,10 @@ schematics. The last column names the extracted cells of each row, because
 signoff's own record calls a testbench "schematic" while any cell in it is.
 `make results` writes the table from the last sign-off run's
 `build/signoff/iglisma/spec/values.csv`. The offset row shows mean - 3 sigma
-and mean + 3 sigma over its 30 samples. The loop model and the decimator are
-not built yet.
+and mean + 3 sigma over its 30 samples. The loop model, its agreement with
+the transistors and the decimator were added after this run, and their
+figures at each corner are in `doc/runs/model-corners.md` until the next
+sign-off run fills the table.
 
 Figures from `signoff run signoff/iglisma.toml`; the last column says which netlist was simulated.
 
@@ -84,6 +86,8 @@ layout where the patch touches it, and reruns the check that the patch must fail
 | `bias_resistor` | the bias block's cascode resistor XRP at a tenth of its length, so VBPC sits about 58 mV below VBP | ota1_gain in `signoff/iglisma.toml` | caught: OTA1's gain falls to 51.0 dB (ss_hot) to 52.9 dB, against the 60 dB row |
 | `half_tail` | OTA1's tail device at half its width, in the schematic and the layout script | int1_slew in `signoff/iglisma.toml` | not caught: the extracted int1 still slews 102.09 V/us at ss_hot, just above the 102 V/us row, because the design has about 1.7 times the row's slew. It is a listed miss in `signoff/pending` |
 | `open_unit` | one Ci1 unit's top-plate via left out of the layout script | LVS in `signoff/int1.toml` | caught: the layout no longer matches the schematic |
+| `bias_long_resistor` | the bias block's cascode resistor XRP at three times its length, so VBPC sits 1.66 V below VBP and both OTAs lose the top of their swing | model_transfer in `signoff/iglisma.toml` | caught in `signoff sim` runs of the model testbench on a patched copy on 2026-12-24: at ss_cold and ss_hot the int1 testbench's transfer fraction sags from 0.992 to 0.990 with step size, and the model misses it by 0.0043 and 0.0040 (row 0.001); at tt the model's peak SNDR falls from 59.8 to 51.0 dB |
+| `sinc3_narrow_integrators` | the decimator's integrators and combs one bit too narrow (15 bits) | decimator_bench in `signoff/iglisma.toml` | caught in a `signoff run --only faults` of the decimator's two testbenches on 2026-12-24: 133 mismatched words |
 
 The figures are from the CI run named under Results.
 
@@ -99,6 +103,9 @@ design is signed off; `SIGNOFF OPEN` means every failure is on the list in
 | --- | --- |
 | `make run` | draws int1 and converts a -3 dBFS sine on transistors at tt and plots the sinc2-decoded output and both integrator outputs to `build/run/converted_sine.png` |
 | `make test` | runs what CI runs: the measurement tests (pytest), the int1 layout script and `signoff run` on every configuration in `signoff/` |
+| `make plots` | draws the datasheet's curves from the last sign-off run into `doc/plots` |
+| `make decimator` | runs the decimator's two Icarus testbenches and its OpenROAD flow outside signoff |
+| `make spectrum` | a 4198-cycle transistor record at tt and the SNDR of its last 4096 decisions, about three hours (`doc/runs/spectrum.md`) |
 
 CI calls `.ci/run`, which installs the Python packages, runs `make test` and
 prints `signoff/pending`. A full `signoff run` takes about an hour on
@@ -182,6 +189,10 @@ their Python post-processing print.
 | `power` | whole modulator converting, supply current over 60 whole cycles | power_mw |
 | `overload` | whole modulator at -0.5 V, 40 cycles at +1.02 V (1.2 times full scale), then -0.5 V again | recovery_cycles, the integrator peaks |
 | `clkgen`, `comparator`, `lshift` | each block on its own; the level shifters drive a kit flip-flop on VDDD | non-overlap, comparator delay, capture errors, setup, hold, thin-gate voltage |
+| `model` | at the corner: the int1, int2, offset and `range` testbenches, a cmim value, the capacitor ratios read from the netlist, then the loop model in Icarus | sndr_db, gain_error_pct, unity_clip_count, unity_sndr_drop_db, int1_peak_v, int2_peak_v, the eight +-3% vertices, transfer_error |
+| `agreement` | at the corner: the int1, offset and `range` testbenches, then 120 cycles of the swing stimulus on transistors, whose DOUT and sampled input drive the model's integrators from the same start state | int1_peak_err_pct |
+| `decimator` | `rtl/sinc3.sv` in Icarus on an 8000-bit model stream and a full-scale stream against a Python decimation, and a reset test | failures, unknown_outputs |
+| `decimator_flow` | the kit's OpenROAD flow on `rtl/sinc3.sv`, slow and fast corners with a 5% derate | violations, setup_slack_ns, hold_slack_ns |
 
 Whole-modulator testbenches use `bench/lib/modulator.spice`, which ramps every
 supply, reference and bias from zero and feeds the inputs through 100 Ohm,
@@ -194,8 +205,21 @@ gain error, the ramp's deviation from its best-fit line and the integrator
 swings. `python3 -m measure.results build/signoff/iglisma/spec/values.csv`
 writes the results table above from a sign-off run.
 
+## Loop model and decimator
+
+`model/iglisma.sv` is a real-number model of the loop, one clock cycle a
+step, with each integrator's charge transfer (feedthrough jump, slew, then
+linear settling at the loop-gain crossover in series with the switch time
+constant), finite-gain leakage, incomplete sampling, OTA1's offset, the OTAs'
+output limits and kT/C noise from a fixed seed. `measure/model.py` runs it in
+Icarus and `measure/sndr.py` measures SNDR: eight coherent tones at odd bins
+161 to 175 of 65536, a 4-term Blackman-Harris window, noise from bin 4 to
+the band edge. `measure/modelbench.py` is the `model` and `agreement`
+testbenches, and `measure/ratios.py` reads a1, c2 and a2 from the netlist.
+`rtl/sinc3.sv` is the decimator, described with its ports in
+`doc/datasheet.md`.
+
 ## Open items
 
 Everything not met or not built yet is listed in `signoff/pending`, which CI
-prints. The loop model, the sinc3 decimator and the datasheet are not built
-yet.
+prints.

@@ -142,6 +142,32 @@ Figures are from schematic simulation unless a note says otherwise.
   recovery is read from the sinc2 averaged over 40 cycles, which is the
   decimator's sinc3, and takes 106 to 129 cycles on the schematic.
 
+- A CI run on the development machine took up to 1448 s for a DC gain run
+  with the extracted int1, and on a slower CI machine a whole-modulator
+  run passed signoff's default 30-minute limit, which failed the sign-off. The
+  extracted int1_ota holds 108 MOS devices where its schematic has 11, and
+  int1_sc holds 72 MOS devices and 64 cmim, so each cycle costs about 2.2 s
+  with the extracted cells, about twice as long as on the schematic. A maximum step of 2 or
+  4 ns and the removal of the node shunts changed it by under 6%. The DC gain
+  record is cut to 310 cycles (about 115 decisions a level) and each
+  whole-modulator run is allowed 45 minutes. The ideal loop decodes within
+  0.15% with that record for offsets up to 20 mV.
+
+## Loop model
+
+- The int1 testbench's transfer fractions on the extracted int1 sit flat at
+  0.9951 at every step from 0.25 to 1.7 V, so the loss is static and not slew.
+  The extracted netlist explains it: 4.9 fF of wiring from the input bottom
+  plates to the summing nodes and 36 fF across the integrating capacitors
+  give a1 = 0.9954 x 1/3, and finite gain takes the rest. The model bench
+  reads a1, c2 and a2 from the netlist with the kit's own cmim value at the
+  corner, so the model carries the same ratio.
+- The output-range testbench stepped each OTA's output from zero in a DC servo
+  with an operating point at every step, and each operating point went
+  through failed gmin stepping first. Steps of 100 mV, which stop once both
+  OTAs have lost 20 dB of gain, cut the number of operating points by
+  about three quarters.
+
 ## Comparator
 
 - Decisions near zero input flipped by about 0.5 mV at ff_hot. The first SR
