@@ -62,6 +62,15 @@ def extracted_cells(values_path, bench):
     return sorted(cells)
 
 
+# Command benches whose figures come from the model or from logic, not from a netlist alone
+SOURCES = {
+    "model": "model, with block figures from {netlist}",
+    "agreement": "transistors against the model, {netlist}",
+    "decimator": "RTL in Icarus",
+    "decimator_flow": "OpenROAD flow, routed netlist",
+}
+
+
 def table(values_path, config_paths, run_name):
     rows = limits(config_paths)
     found = read_values(values_path)
@@ -80,6 +89,9 @@ def table(values_path, config_paths, run_name):
         extracted = extracted_cells(values_path, row["figure"].split(".")[0])
         if extracted:
             netlist = f"{' and '.join(extracted)} extracted, the rest {netlist}"
+        bench = row["figure"].split(".")[0]
+        if bench in SOURCES:
+            netlist = SOURCES[bench].format(netlist=netlist)
         lines.append(f"| {name} | {row['figure']} | {limit} | " + " | ".join(cells)
                      + f" | {row['unit']} | {netlist} |")
     missing = [name for name in rows if name not in found]

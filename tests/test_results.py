@@ -64,3 +64,12 @@ def test_extracted_cells_are_named(tmp_path):
     text = run_table(tmp_path, '[[spec]]\nname = "gain"\nfigure = "int1.gain_db"\nmin = 60\nunit = "dB"\n',
                      "gain,tt,70.5,dB,schematic\n")
     assert "| dB | int1_ota extracted, the rest schematic |" in text
+
+
+def test_model_and_logic_rows_name_their_source(tmp_path):
+    text = run_table(tmp_path,
+                     '[[spec]]\nname = "sndr"\nfigure = "model.sndr_db"\nmin = 60\nunit = "dB"\n'
+                     '[[spec]]\nname = "bench"\nfigure = "decimator.failures"\nmax = 0\n',
+                     "sndr,tt,59.8,dB,schematic\nbench,tt,0,,configured\n")
+    assert "| sndr | model.sndr_db | >= 60 | 59.8 |  |  |  | dB | model, with block figures from schematic |" in text
+    assert "| RTL in Icarus |" in text

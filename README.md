@@ -30,20 +30,21 @@ DC gain does not depend on a capacitor ratio.
 
 ## Results
 
-The table comes from one run of CI's script on a clean clone of commit ecc3e32 on 2026-12-23
-(`HOME=$(mktemp -d) CI=true bash .ci/run`). The first integrator's two cells,
-int1_ota and int1_sc, are simulated from their extracted layout (capacitance
-only) in every testbench that holds them, and the other blocks from their
-schematics. The last column names the extracted cells of each row, because
-signoff's own record calls a testbench "schematic" while any cell in it is.
-`make results` writes the table from the last sign-off run's
-`build/signoff/iglisma/spec/values.csv`. The offset row shows mean - 3 sigma
-and mean + 3 sigma over its 30 samples. The loop model, its agreement with
-the transistors and the decimator were added after this run, and their
-figures at each corner are in `doc/runs/model-corners.md` until the next
-sign-off run fills the table.
+The table comes from one run of CI's script on a clean clone of commit d46dab4 on 2026-12-24
+(`HOME=$(mktemp -d) CI=true bash .ci/run`), which ended with `SIGNOFF OPEN` for
+`signoff/iglisma.toml` and `SIGNOFF PASS` for `signoff/int1.toml`. The first integrator's
+two cells, int1_ota and int1_sc, are simulated from their extracted layout (capacitance
+only) in every testbench that holds them, and the other blocks from their schematics. The
+last column names the extracted cells of each row, because signoff's own record calls a
+testbench "schematic" while any cell in it is. The model rows come from the loop model,
+whose parameters came from block testbenches on those netlists at the same corner, and the
+decimator rows from the RTL and its routed netlist. `make results` writes the table from the
+last sign-off run's `build/signoff/iglisma/spec/values.csv`. The offset row shows
+mean - 3 sigma and mean + 3 sigma over its 30 samples. The overload row is held at tt and
+ss_cold only. model_sndr is below its row at three corners and stands in
+`signoff/pending` (`doc/runs/model-sndr.md`).
 
-Figures from `signoff run signoff/iglisma.toml`; the last column says which netlist was simulated.
+Figures from `HOME=$(mktemp -d) CI=true bash .ci/run`; the last column says which netlist was simulated.
 
 | Row | Figure | Limit | tt | ss_cold | ss_hot | ff_hot | Unit | Netlist |
 |---|---|---|---|---|---|---|---|---|
@@ -59,22 +60,32 @@ Figures from `signoff run signoff/iglisma.toml`; the last column says which netl
 | int2_cm_pm | int2.cm_pm_deg | >= 45 | 90.91 | 92.36 | 92.78 | 90.59 | deg | schematic |
 | swing_int1 | swing.int1_peak_v | <= 1 | 0.7818 | 0.7187 | 0.7632 | 0.7602 | V | int1_ota and int1_sc extracted, the rest schematic |
 | swing_int2 | swing.int2_peak_v | <= 1 | 0.4563 | 0.3956 | 0.4648 | 0.4375 | V | int1_ota and int1_sc extracted, the rest schematic |
-| gain_error | dcgain.gain_error_pct | >= -2 <= 2 | 0.3243 | 0.08557 | 0.03557 | 0.5797 | % | int1_ota and int1_sc extracted, the rest schematic |
+| gain_error | dcgain.gain_error_pct | >= -2 <= 2 | 0.3047 | -0.009234 | 0.1477 | 0.671 | % | int1_ota and int1_sc extracted, the rest schematic |
 | transfer | ramp.inl_pct_fs | <= 1 | 0.4032 |  |  |  | % FS | int1_ota and int1_sc extracted, the rest schematic |
 | power | power.power_mw | <= 8 | 5.903 |  |  |  | mW | int1_ota and int1_sc extracted, the rest schematic |
+| model_sndr | model.sndr_db | >= 60 | 59.84 | 60.08 | 59.85 | 59.98 | dB | model, with block figures from int1_ota and int1_sc extracted, the rest schematic |
+| model_sndr_stretch | model.sndr_db | >= 64 (stretch) | 59.84 | 60.08 | 59.85 | 59.98 | dB | model, with block figures from int1_ota and int1_sc extracted, the rest schematic |
+| model_gain_error | model.gain_error_pct | >= -2 <= 2 | -0.0099 | -0.0099 | -0.0123 | -0.0116 | % | model, with block figures from int1_ota and int1_sc extracted, the rest schematic |
+| model_agreement | agreement.int1_peak_err_pct | <= 10 | 1.48 | 0.8112 | 0.3003 | 1.266 | % | transistors against the model, int1_ota and int1_sc extracted, the rest schematic |
+| unity_clipping | model.unity_clip_count | >= 1 | 9373 | 6557 | 1.229e+04 | 9346 | cycles | model, with block figures from int1_ota and int1_sc extracted, the rest schematic |
+| unity_sndr_drop | model.unity_sndr_drop_db | >= 3 | 24.69 | 36.6 | 40.6 | 24.69 | dB | model, with block figures from int1_ota and int1_sc extracted, the rest schematic |
+| decimator_bench | decimator.failures | <= 0 | 0 |  |  |  | mismatches | RTL in Icarus |
+| decimator_reset | decimator.unknown_outputs | <= 0 | 0 |  |  |  | bits | RTL in Icarus |
+| decimator_route | decimator_flow.violations | <= 0 | 0 |  |  |  | markers | OpenROAD flow, routed netlist |
+| decimator_setup | decimator_flow.setup_slack_ns | >= 0 | 9.635 |  |  |  | ns | OpenROAD flow, routed netlist |
+| decimator_hold | decimator_flow.hold_slack_ns | >= 0 | 0.113 |  |  |  | ns | OpenROAD flow, routed netlist |
 | int1_pm_p1 | int1.pm_p1_deg | >= 45 | 81.99 | 86.03 | 86.99 | 79.8 | deg | int1_ota and int1_sc extracted, the rest schematic |
 | int1_cm_pm_p1 | int1.cm_pm_p1_deg | >= 45 | 97.04 | 96.41 | 96.98 | 98.7 | deg | int1_ota and int1_sc extracted, the rest schematic |
 | int2_pm_p1 | int2.pm_p1_deg | >= 45 | 70.33 | 70.64 | 70.92 | 70.02 | deg | schematic |
 | int2_cm_pm_p1 | int2.cm_pm_p1_deg | >= 45 | 80.89 | 79.74 | 80.79 | 82.69 | deg | schematic |
-| overload_recovery | overload.recovery_cycles | <= 200 | 128 | 122 | 124 | 126 | cycles | int1_ota and int1_sc extracted, the rest schematic |
+| overload_recovery | overload.recovery_cycles | <= 200 | 128 | 122 |  |  | cycles | int1_ota and int1_sc extracted, the rest schematic |
+| model_transfer | model.transfer_error | <= 0.001 | 0.0001336 | 0.0001604 | 0.0001511 | 0.0002473 |  | model, with block figures from int1_ota and int1_sc extracted, the rest schematic |
 | clock_nonoverlap | clkgen.nonoverlap_ns | >= 0.8 <= 3 | 1.51 | 1.633 | 2.113 | 1.477 | ns | schematic |
 | comparator_delay | comparator.delay_ns | <= 6 | 1.439 | 1.595 | 2.033 | 1.38 | ns | schematic |
 | shifter_capture | lshift.capture_errors | <= 0 | 0 | 0 | 0 | 0 | bits | schematic |
 | shifter_setup | lshift.setup_ns | >= 0 | 12.87 | 12.83 | 12.78 | 12.87 | ns | schematic |
 | shifter_hold | lshift.hold_ns | >= 0 | 25.53 | 25.31 | 25.3 | 25.59 | ns | schematic |
 | shifter_thin_gate | lshift.thin_gate_excess_v | <= 0.1 | 0.02861 | 0.03684 | 0.02544 | 0.03621 | V | schematic |
-
-Not measured in this run: model_sndr, model_sndr_stretch, model_gain_error, model_agreement, unity_clipping, unity_sndr_drop, decimator_bench, decimator_reset, decimator_route, decimator_setup, decimator_hold.
 
 ## Planted faults
 
@@ -86,7 +97,7 @@ layout where the patch touches it, and reruns the check that the patch must fail
 | `bias_resistor` | the bias block's cascode resistor XRP at a tenth of its length, so VBPC sits about 58 mV below VBP | ota1_gain in `signoff/iglisma.toml` | caught: OTA1's gain falls to 51.0 dB (ss_hot) to 52.9 dB, against the 60 dB row |
 | `half_tail` | OTA1's tail device at half its width, in the schematic and the layout script | int1_slew in `signoff/iglisma.toml` | not caught: the extracted int1 still slews 102.09 V/us at ss_hot, just above the 102 V/us row, because the design has about 1.7 times the row's slew. It is a listed miss in `signoff/pending` |
 | `open_unit` | one Ci1 unit's top-plate via left out of the layout script | LVS in `signoff/int1.toml` | caught: the layout no longer matches the schematic |
-| `bias_long_resistor` | the bias block's cascode resistor XRP at three times its length, so VBPC sits 1.66 V below VBP and both OTAs lose the top of their swing | model_transfer in `signoff/iglisma.toml` | caught in `signoff sim` runs of the model testbench on a patched copy on 2026-12-24: at ss_cold and ss_hot the int1 testbench's transfer fraction sags from 0.992 to 0.990 with step size, and the model misses it by 0.0043 and 0.0040 (row 0.001); at tt the model's peak SNDR falls from 59.8 to 51.0 dB |
+| `bias_long_resistor` | the bias block's cascode resistor XRP at three times its length, so VBPC sits 1.66 V below VBP and both OTAs lose the top of their swing | model_transfer in `doc/runs/fault-model.toml` (`make fault-model`), outside CI | caught in the CI run named under Results, while it was still in `signoff/iglisma.toml`: the model misses the int1 testbench's sagging transfer fraction by 0.0043 at ss_cold and 0.0040 at ss_hot (row 0.001). Its check took 32 minutes of that run, so it now runs outside CI and stands in `signoff/pending` |
 | `sinc3_narrow_integrators` | the decimator's integrators and combs one bit too narrow (15 bits) | decimator_bench in `signoff/iglisma.toml` | caught in a `signoff run --only faults` of the decimator's two testbenches on 2026-12-24: 133 mismatched words |
 
 The figures are from the CI run named under Results.
@@ -104,14 +115,17 @@ design is signed off; `SIGNOFF OPEN` means every failure is on the list in
 | `make run` | draws int1 and converts a -3 dBFS sine on transistors at tt and plots the sinc2-decoded output and both integrator outputs to `build/run/converted_sine.png` |
 | `make test` | runs what CI runs: the measurement tests (pytest), the int1 layout script and `signoff run` on every configuration in `signoff/` |
 | `make plots` | draws the datasheet's curves from the last sign-off run into `doc/plots` |
+| `make model-ratios` | the ideal loop's peak SNDR at the specification's capacitor ratios and at the two alternatives of `doc/runs/model-sndr.md` |
+| `make fault-model` | the bias fault that must move the model, checked on the model testbench at four corners, about 32 minutes, outside CI |
 | `make decimator` | runs the decimator's two Icarus testbenches and its OpenROAD flow outside signoff |
 | `make spectrum` | a 4198-cycle transistor record at tt and the SNDR of its last 4096 decisions, about three hours (`doc/runs/spectrum.md`) |
 
 CI calls `.ci/run`, which installs the Python packages, runs `make test` and
-prints `signoff/pending`. A full `signoff run` takes about an hour on
-eight cores, because the whole-modulator testbenches simulate up to 500
-clock cycles of every transistor at each corner, with the extracted first
-integrator. `doc/runs/ci-time.md`
+prints `signoff/pending`. A full CI run takes about 70 minutes on eight
+cores, because the whole-modulator testbenches simulate up to 500 clock
+cycles of every transistor at each corner with the extracted first
+integrator, and the model and agreement testbenches run their own block
+testbenches at each corner. `doc/runs/ci-time.md`
 records where the time goes.
 
 ## Top cell

@@ -54,32 +54,102 @@ The table in the README, `Results`, gives every row of the specification at
 every corner, with the run that made it and the netlist it was simulated on:
 the first integrator's two cells are extracted from their layout
 (capacitance only) and the other blocks are simulated from their schematics.
-`make results` writes it from the last sign-off run.
+`make results` writes it from the last sign-off run. The main figures of
+that run (CI's script on a clean clone of commit d46dab4, 2026-12-24) are
+these, the range being over the four corners.
+
+| Figure | Value | Source |
+| --- | --- | --- |
+| peak SNDR in the 250 kHz band, worst of nominal and +-3% coefficients | 59.84 dB (tt) to 60.08 dB (ss_cold), below the 60 dB row at three corners | model, block figures from each corner |
+| peak SNDR, nominal coefficients | 60.32 to 60.42 dB | model |
+| gain error, sinc2-decoded +-0.5 V against 1.0 V | -0.009% to 0.67% | transistors, int1 extracted |
+| integrator peaks at 0.6 V, 250 kHz (x1, x2) | 0.72 to 0.78 V, 0.40 to 0.46 V | transistors, int1 extracted |
+| ramp deviation from its best-fit line, +-0.6 V, tt | 0.40% of full scale | transistors, int1 extracted |
+| input offset, mean +- 3 sigma of 30 samples, tt | -3.8 to 3.8 mV | transistors, OTA1 extracted |
+| recovery from 40 cycles at 1.2 times full scale (tt, ss_cold) | 128 and 122 cycles | transistors, int1 extracted |
+| supply power, converting, tt | 5.90 mW | transistors, int1 extracted |
+| model against transistors, x1 peak over one signal period | 0.30% to 1.48% | transistors replayed on the model |
+| decimator timing, 5% derate | setup slack 9.64 ns (slow), hold slack 0.11 ns (fast), no routing violation | OpenROAD flow |
+
+Every row at every corner, from the same run (the last column says which
+netlist or view was simulated):
+
+| Row | Figure | Limit | tt | ss_cold | ss_hot | ff_hot | Unit | Netlist |
+|---|---|---|---|---|---|---|---|---|
+| ota1_gain | int1.gain_db | >= 60 | 76.56 | 76.64 | 74.79 | 75.19 | dB | int1_ota and int1_sc extracted, the rest schematic |
+| ota1_gain_stretch | int1.gain_db | >= 70 (stretch) | 76.56 | 76.64 | 74.79 | 75.19 | dB | int1_ota and int1_sc extracted, the rest schematic |
+| int1_pole | int1.pole_mhz | >= 80 | 166.7 | 167.9 | 144 | 162.7 | MHz | int1_ota and int1_sc extracted, the rest schematic |
+| int1_slew | int1.slew_v_per_us | >= 102 | 200.6 | 188 | 175.4 | 207.4 | V/us | int1_ota and int1_sc extracted, the rest schematic |
+| int1_switch_rc | int1.rc_mhz | >= 80 | 979.1 | 691.1 | 566.4 | 1182 | MHz | int1_ota and int1_sc extracted, the rest schematic |
+| int1_pm | int1.pm_deg | >= 60 | 84.13 | 87.14 | 88.15 | 82.5 | deg | int1_ota and int1_sc extracted, the rest schematic |
+| int1_cm_pm | int1.cm_pm_deg | >= 45 | 92.02 | 91.25 | 91.59 | 93.29 | deg | int1_ota and int1_sc extracted, the rest schematic |
+| offset | offset.offset_mv | >= -8 <= 8 (3sigma, 30 samples) | -3.768 to 3.775 |  |  |  | mV | int1_ota extracted, the rest schematic |
+| int2_pm | int2.pm_deg | >= 60 | 92.71 | 97.03 | 98.36 | 90.74 | deg | schematic |
+| int2_cm_pm | int2.cm_pm_deg | >= 45 | 90.91 | 92.36 | 92.78 | 90.59 | deg | schematic |
+| swing_int1 | swing.int1_peak_v | <= 1 | 0.7818 | 0.7187 | 0.7632 | 0.7602 | V | int1_ota and int1_sc extracted, the rest schematic |
+| swing_int2 | swing.int2_peak_v | <= 1 | 0.4563 | 0.3956 | 0.4648 | 0.4375 | V | int1_ota and int1_sc extracted, the rest schematic |
+| gain_error | dcgain.gain_error_pct | >= -2 <= 2 | 0.3047 | -0.009234 | 0.1477 | 0.671 | % | int1_ota and int1_sc extracted, the rest schematic |
+| transfer | ramp.inl_pct_fs | <= 1 | 0.4032 |  |  |  | % FS | int1_ota and int1_sc extracted, the rest schematic |
+| power | power.power_mw | <= 8 | 5.903 |  |  |  | mW | int1_ota and int1_sc extracted, the rest schematic |
+| model_sndr | model.sndr_db | >= 60 | 59.84 | 60.08 | 59.85 | 59.98 | dB | model, with block figures from int1_ota and int1_sc extracted, the rest schematic |
+| model_sndr_stretch | model.sndr_db | >= 64 (stretch) | 59.84 | 60.08 | 59.85 | 59.98 | dB | model, with block figures from int1_ota and int1_sc extracted, the rest schematic |
+| model_gain_error | model.gain_error_pct | >= -2 <= 2 | -0.0099 | -0.0099 | -0.0123 | -0.0116 | % | model, with block figures from int1_ota and int1_sc extracted, the rest schematic |
+| model_agreement | agreement.int1_peak_err_pct | <= 10 | 1.48 | 0.8112 | 0.3003 | 1.266 | % | transistors against the model, int1_ota and int1_sc extracted, the rest schematic |
+| unity_clipping | model.unity_clip_count | >= 1 | 9373 | 6557 | 1.229e+04 | 9346 | cycles | model, with block figures from int1_ota and int1_sc extracted, the rest schematic |
+| unity_sndr_drop | model.unity_sndr_drop_db | >= 3 | 24.69 | 36.6 | 40.6 | 24.69 | dB | model, with block figures from int1_ota and int1_sc extracted, the rest schematic |
+| decimator_bench | decimator.failures | <= 0 | 0 |  |  |  | mismatches | RTL in Icarus |
+| decimator_reset | decimator.unknown_outputs | <= 0 | 0 |  |  |  | bits | RTL in Icarus |
+| decimator_route | decimator_flow.violations | <= 0 | 0 |  |  |  | markers | OpenROAD flow, routed netlist |
+| decimator_setup | decimator_flow.setup_slack_ns | >= 0 | 9.635 |  |  |  | ns | OpenROAD flow, routed netlist |
+| decimator_hold | decimator_flow.hold_slack_ns | >= 0 | 0.113 |  |  |  | ns | OpenROAD flow, routed netlist |
+| int1_pm_p1 | int1.pm_p1_deg | >= 45 | 81.99 | 86.03 | 86.99 | 79.8 | deg | int1_ota and int1_sc extracted, the rest schematic |
+| int1_cm_pm_p1 | int1.cm_pm_p1_deg | >= 45 | 97.04 | 96.41 | 96.98 | 98.7 | deg | int1_ota and int1_sc extracted, the rest schematic |
+| int2_pm_p1 | int2.pm_p1_deg | >= 45 | 70.33 | 70.64 | 70.92 | 70.02 | deg | schematic |
+| int2_cm_pm_p1 | int2.cm_pm_p1_deg | >= 45 | 80.89 | 79.74 | 80.79 | 82.69 | deg | schematic |
+| overload_recovery | overload.recovery_cycles | <= 200 | 128 | 122 |  |  | cycles | int1_ota and int1_sc extracted, the rest schematic |
+| model_transfer | model.transfer_error | <= 0.001 | 0.0001336 | 0.0001604 | 0.0001511 | 0.0002473 |  | model, with block figures from int1_ota and int1_sc extracted, the rest schematic |
+| clock_nonoverlap | clkgen.nonoverlap_ns | >= 0.8 <= 3 | 1.51 | 1.633 | 2.113 | 1.477 | ns | schematic |
+| comparator_delay | comparator.delay_ns | <= 6 | 1.439 | 1.595 | 2.033 | 1.38 | ns | schematic |
+| shifter_capture | lshift.capture_errors | <= 0 | 0 | 0 | 0 | 0 | bits | schematic |
+| shifter_setup | lshift.setup_ns | >= 0 | 12.87 | 12.83 | 12.78 | 12.87 | ns | schematic |
+| shifter_hold | lshift.hold_ns | >= 0 | 25.53 | 25.31 | 25.3 | 25.59 | ns | schematic |
+| shifter_thin_gate | lshift.thin_gate_excess_v | <= 0.1 | 0.02861 | 0.03684 | 0.02544 | 0.03621 | V | schematic |
+
+A single 4096-point transistor record at -6 dBFS and tt reads 58.2 dB
+(`doc/runs/spectrum.md`), within the scatter that the model shows for a
+record that short.
 
 ## Typical curves
 
-A -3 dBFS sine at 250 kHz on transistors at tt (the swing testbench), with
-DOUT decoded by a sinc2 of 16 and both integrator outputs:
+A -3 dBFS sine at 250 kHz on transistors at tt (the swing testbench of the
+same run, int1 extracted), with DOUT decoded by a sinc2 of 16 and both
+integrator outputs:
 
 ![converted sine](plots/converted_sine.png)
 
-The sinc2-decoded output of a slow ramp across +-0.6 V at tt, less its
-best-fit line:
+The sinc2-decoded output of a slow ramp across +-0.6 V at tt (the ramp
+testbench of the same run), less its best-fit line:
 
 ![ramp deviation](plots/ramp_error.png)
 
-SNDR over input amplitude on the loop model with the block parameters at tt,
-as the model bench measures it (the mean over eight tones near 50 kHz), for
-the three capacitor mismatch cases and for unity coefficients clipped at the
-OTAs' measured output range:
+SNDR over input amplitude on the loop model with the block parameters that
+the same run's model testbench took at tt, measured as that testbench does
+(the mean over eight tones near 50 kHz), for the three capacitor mismatch
+cases and for unity coefficients clipped at the OTAs' measured output range:
 
 ![model SNDR](plots/model_sndr.png)
 
-The model's output spectrum at -4 dBFS:
+The model's output spectrum at -4 dBFS, one tone at bin 163 of 65536, with
+the same parameters:
 
 ![model spectrum](plots/model_spectrum.png)
 
-`make plots` draws these four from the last sign-off run.
+`make plots` draws these four from the last sign-off run's records.
+
+The first integrator's two cells as drawn by `ip/layout/int1.py` (int1_ota,
+50.2 x 143.3 um, and int1_sc, 240.0 x 230.2 um), from `make layout-plots`:
+
+![int1_ota](plots/int1_ota.png) ![int1_sc](plots/int1_sc.png)
 
 ## Decimator
 
