@@ -167,6 +167,15 @@ Figures are from schematic simulation unless a note says otherwise.
   through failed gmin stepping first. Steps of 100 mV, which stop once both
   OTAs have lost 20 dB of gain, cut the number of operating points by
   about three quarters.
+- The agreement window first started at cycle 20, where the input peaks and x1
+  sits near 0.75 V. An open-loop replay scales x1's change over the window,
+  not x1 itself, so a 10% error in a1 moved the figure by 20% there. The
+  window now starts at cycle 40, where the input crosses zero and x1 is near
+  zero, and the same error moves it by 10%.
+- The model testbench's fault check took 32 minutes of a CI run, because
+  signoff runs the model testbench at four corners on a clean and on a
+  patched copy, each running its own int1 testbench. It runs outside CI
+  (`make fault-model`) until CI has the time for it.
 
 ## Comparator
 
