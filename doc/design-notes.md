@@ -169,7 +169,7 @@ Figures are from schematic simulation unless a note says otherwise.
   about three quarters.
 - The agreement window first started at cycle 20, where the input peaks and x1
   sits near 0.75 V. An open-loop replay scales x1's change over the window,
-  not x1 itself, so a 10% error in a1 moved the figure by 20% there. The
+  not x1 itself, so a 10% error in a1 moved the figure by up to 20% there. The
   window now starts at cycle 40, where the input crosses zero and x1 is near
   zero, and the same error moves it by 10%.
 - The model testbench's fault check took 32 minutes of a CI run, because
