@@ -134,7 +134,7 @@ def agreement_bench():
     params, _ = parameters(env, second=False)
     x1, inputs, bits = transistor_record(env)
 
-    # The integrator inverts, so its output is compared with its sign checked first
+    # Take x1's sign from the record, so the replay holds whichever way the outputs are wired
     feedback = 2 * bits - 1
     steps = np.diff(x1)
     drive = inputs - feedback * params["vref"]
