@@ -6,7 +6,7 @@ PDK_ROOT ?= /opt/pdk
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNED := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: run test pytest gds signoff results plots layout-plots dr9 decimator spectrum model-ratios fault-model clean
+.PHONY: run test pytest gds signoff results plots layout-plots dr9 decimator spectrum model-ratios clean
 
 # convert a -3 dBFS sine on transistors at tt and plot the decoded output
 run: gds
@@ -60,10 +60,6 @@ model-ratios:
 	$(PYTHON) -m measure.model ideal --a1 0.333333333 --c2 0.4 --a2 0.266666667
 	$(PYTHON) -m measure.model ideal --a1 0.333333333 --c2 0.375 --a2 0.25
 	$(PYTHON) -m measure.model ideal --a1 0.307692308 --c2 0.4 --a2 0.266666667
-
-# the bias fault that must move the model, on the model testbench at four corners, outside CI
-fault-model: gds
-	signoff run doc/runs/fault-model.toml --only faults
 
 # the decimator's testbenches and its OpenROAD flow, outside signoff
 decimator:

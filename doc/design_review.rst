@@ -64,9 +64,9 @@ run of the schematic.
        with step size and HD3 rises.
      - Slew budget 200 V/us at the worst corner, tail at least 0.28 mA;
        transfer fractions printed at four step sizes.
-     - int1 bench transfer fractions at every corner; the model bench prints
-       transfer_error, the largest difference from its own int1 run, held to
-       1e-3 by the model_transfer row.
+     - int1 bench transfer fractions at every corner; the transfer bench prints
+       fraction_error, the largest difference of the model's fractions from
+       its own int1 run, held to 1e-3 by the model_transfer row.
      - covered
    * - DR6
      - serious

@@ -1,7 +1,7 @@
 """Loop model benches: block testbenches at the corner, then the model.
 
-Run by signoff as command benches, `python3 -m measure.modelbench model` or `agreement`, in
-the project's root. Each run simulates its own block testbenches through signoff's header
+Run by signoff as command benches, `python3 -m measure.modelbench model`, `transfer` or
+`agreement`, in the project's root. Each run simulates its own block testbenches through signoff's header
 and netlist, so no figure is carried from another bench or corner.
 """
 
@@ -26,11 +26,32 @@ START_CYCLES = 40
 WINDOW_CYCLES = 80
 
 
-def first_integrator(env):
+def loop_filter(env):
+    """Parameters of the first integrator and both output ranges, from the netlist, the int1
+    testbench and the range testbench at this corner; the rest keep the ideal model's values.
+    """
+    from . import model
+
+    caps = ratios.from_netlist(env)
     int1 = blocks.simulate(blocks.ROOT / "bench/int1.spice", "int1",
                            ["gain_db", "pole_mhz", "slew_v_per_us", "rc_mhz", *TRANSFERS], env)
-    offset = blocks.simulate(blocks.ROOT / "bench/offset.spice", "offset", ["offset_mv"], env)
-    return int1, offset
+    span = blocks.simulate(blocks.ROOT / "bench/range.spice", "range",
+                           ["limit1_v", "limit2_v", "ota1_noise_nv"], env)
+    params = dict(model.IDEAL)
+    params.update({
+        "a1": caps["a1"], "c2": caps["c2"], "a2": caps["a2"],
+        "gain1_db": int1["gain_db"], "pole1_mhz": int1["pole_mhz"],
+        "slew1_v_per_us": int1["slew_v_per_us"], "rc1_mhz": int1["rc_mhz"],
+        "limit1_v": span["limit1_v"], "limit2_v": span["limit2_v"],
+        "ota1_noise_nv": span["ota1_noise_nv"], "temp_c": float(env["SIGNOFF_TEMP"]),
+    })
+    return params, int1
+
+
+def print_parameters(params, corner):
+    print(f"model: parameters at {corner}", flush=True)
+    for key, value in params.items():
+        print(f"model:   {key} {value}", flush=True)
 
 
 def parameters(env, second=True):
@@ -39,31 +60,16 @@ def parameters(env, second=True):
     With second False, OTA2 keeps the ideal model's figures: the agreement replay never
     reads x2.
     """
-    from . import model
-
-    corner = env["SIGNOFF_CORNER"]
-    caps = ratios.from_netlist(env)
-    int1, offset = first_integrator(env)
-    span = blocks.simulate(blocks.ROOT / "bench/range.spice", "range",
-                           ["limit1_v", "limit2_v", "ota1_noise_nv"], env)
-    params = dict(model.IDEAL)
-    params.update({
-        "a1": caps["a1"], "c2": caps["c2"], "a2": caps["a2"],
-        "gain1_db": int1["gain_db"], "pole1_mhz": int1["pole_mhz"],
-        "slew1_v_per_us": int1["slew_v_per_us"], "rc1_mhz": int1["rc_mhz"],
-        "offset1_mv": offset["offset_mv"],
-        "limit1_v": span["limit1_v"], "limit2_v": span["limit2_v"],
-        "ota1_noise_nv": span["ota1_noise_nv"], "temp_c": float(env["SIGNOFF_TEMP"]),
-    })
+    params, int1 = loop_filter(env)
+    offset = blocks.simulate(blocks.ROOT / "bench/offset.spice", "offset", ["offset_mv"], env)
+    params["offset1_mv"] = offset["offset_mv"]
     if second:
         int2 = blocks.simulate(blocks.ROOT / "bench/int2.spice", "int2",
                                ["gain_db", "pole_mhz", "c2", "a2"], env)
         params.update({"gain2_db": int2["gain_db"], "pole2_mhz": int2["pole_mhz"]})
         print(f"model: int2 testbench's settled c2 {int2['c2']:.5f} and a2 {int2['a2']:.5f}, "
-              f"netlist's {caps['c2']:.5f} and {caps['a2']:.5f}", flush=True)
-    print(f"model: parameters at {corner}", flush=True)
-    for key, value in params.items():
-        print(f"model:   {key} {value}", flush=True)
+              f"netlist's {params['c2']:.5f} and {params['a2']:.5f}", flush=True)
+    print_parameters(params, env["SIGNOFF_CORNER"])
     return params, int1
 
 
@@ -95,10 +101,21 @@ def run_model(params, work):
 
 def model_bench():
     env = blocks.environment()
-    work = Path(env["SIGNOFF_DIR"])
-    params, int1 = parameters(env)
-    print(f"transfer_error = {transfer_check(params, int1):.6g}", flush=True)
-    run_model(params, work)
+    params, _ = parameters(env)
+    run_model(params, Path(env["SIGNOFF_DIR"]))
+
+
+def transfer_bench():
+    """The model's transfer fractions against the int1 testbench's at this corner.
+
+    The int1 testbench takes each fraction as the difference of a rising and a falling step,
+    in which OTA1's offset cancels, so the offset testbench is not run and the offset keeps
+    the ideal model's zero; OTA2 is not in the replay.
+    """
+    env = blocks.environment()
+    params, int1 = loop_filter(env)
+    print_parameters(params, env["SIGNOFF_CORNER"])
+    print(f"fraction_error = {transfer_check(params, int1):.6g}", flush=True)
 
 
 def transistor_record(env):
@@ -162,10 +179,11 @@ def agreement_bench():
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m measure.modelbench")
-    parser.add_argument("bench", choices=["model", "agreement"])
+    benches = {"model": model_bench, "transfer": transfer_bench, "agreement": agreement_bench}
+    parser.add_argument("bench", choices=sorted(benches))
     args = parser.parse_args(argv)
     try:
-        model_bench() if args.bench == "model" else agreement_bench()
+        benches[args.bench]()
     except (blocks.BlockError, ratios.RatioError, BenchError, WaveformError) as error:
         print(f"{args.bench}: {error}", file=sys.stderr)
         return 1

@@ -65,6 +65,7 @@ def extracted_cells(values_path, bench):
 # Command benches whose figures come from the model or from logic, not from a netlist alone
 SOURCES = {
     "model": "model, with block figures from {netlist}",
+    "transfer": "model against transistors, {netlist}",
     "agreement": "transistors against the model, {netlist}",
     "decimator": "RTL in Icarus",
     "decimator_flow": "OpenROAD flow, routed netlist",

@@ -97,7 +97,7 @@ layout where the patch touches it, and reruns the check that the patch must fail
 | `bias_resistor` | the bias block's cascode resistor XRP at a tenth of its length, so VBPC sits about 58 mV below VBP | ota1_gain in `signoff/iglisma.toml` | caught: OTA1's gain falls to 51.0 dB (ss_hot) to 52.9 dB, against the 60 dB row |
 | `half_tail` | OTA1's tail device at half its width, in the schematic and the layout script | int1_slew in `signoff/iglisma.toml` | not caught: the extracted int1 still slews 102.09 V/us at ss_hot, just above the 102 V/us row, because the design has about 1.7 times the row's slew. It is a listed miss in `signoff/pending` |
 | `open_unit` | one Ci1 unit's top-plate via left out of the layout script | LVS in `signoff/int1.toml` | caught: the layout no longer matches the schematic |
-| `bias_long_resistor` | the bias block's cascode resistor XRP at three times its length, so VBPC sits 1.66 V below VBP and both OTAs lose the top of their swing | model_transfer in `doc/runs/fault-model.toml` (`make fault-model`), outside CI | caught in the CI run named under Results, while it was still in `signoff/iglisma.toml`: the model misses the int1 testbench's sagging transfer fraction by 0.0043 at ss_cold and 0.0040 at ss_hot (row 0.001). Its check took 32 minutes of that run, so it now runs outside CI and stands in `signoff/pending` |
+| `bias_long_resistor` | the bias block's cascode resistor XRP at three times its length, so VBPC sits 1.66 V below VBP and both OTAs lose the top of their swing | model_transfer in `signoff/iglisma.toml`, on the `transfer` testbench | caught at ss_cold in a `signoff sim` of the `transfer` testbench on a patched copy, 2026-12-24: the model misses the int1 testbench's sagging transfer fraction by 0.00426 (row 0.001; 0.00016 unpatched). The CI run on commit d46dab4 caught it on the model testbench at ss_cold (0.00426) and ss_hot (0.00396) |
 | `sinc3_narrow_integrators` | the decimator's integrators and combs one bit too narrow (15 bits) | decimator_bench in `signoff/iglisma.toml` | caught in a `signoff run --only faults` of the decimator's two testbenches on 2026-12-24: 133 mismatched words |
 
 The figures are from the CI run named under Results.
@@ -116,7 +116,6 @@ design is signed off; `SIGNOFF OPEN` means every failure is on the list in
 | `make test` | runs what CI runs: the measurement tests (pytest), the int1 layout script and `signoff run` on every configuration in `signoff/` |
 | `make plots` | draws the datasheet's curves from the last sign-off run into `doc/plots` |
 | `make model-ratios` | the ideal loop's peak SNDR at the specification's capacitor ratios and at the two alternatives of `doc/runs/model-sndr.md` |
-| `make fault-model` | the bias fault that must move the model, checked on the model testbench at four corners, about 32 minutes, outside CI |
 | `make decimator` | runs the decimator's two Icarus testbenches and its OpenROAD flow outside signoff |
 | `make spectrum` | a 4198-cycle transistor record at tt and the SNDR of its last 4096 decisions, about three hours (`doc/runs/spectrum.md`) |
 
@@ -203,7 +202,8 @@ their Python post-processing print.
 | `power` | whole modulator converting, supply current over 60 whole cycles | power_mw |
 | `overload` | whole modulator at -0.5 V, 40 cycles at +1.02 V (1.2 times full scale), then -0.5 V again | recovery_cycles, the integrator peaks |
 | `clkgen`, `comparator`, `lshift` | each block on its own; the level shifters drive a kit flip-flop on VDDD | non-overlap, comparator delay, capture errors, setup, hold, thin-gate voltage |
-| `model` | at the corner: the int1, int2, offset and `range` testbenches, a cmim value, the capacitor ratios read from the netlist, then the loop model in Icarus | sndr_db, gain_error_pct, unity_clip_count, unity_sndr_drop_db, int1_peak_v, int2_peak_v, the eight +-3% vertices, transfer_error |
+| `model` | at the corner: the int1, int2, offset and `range` testbenches, a cmim value, the capacitor ratios read from the netlist, then the loop model in Icarus | sndr_db, gain_error_pct, unity_clip_count, unity_sndr_drop_db, int1_peak_v, int2_peak_v, the eight +-3% vertices |
+| `transfer` | at the corner: the int1 and `range` testbenches and a cmim value, then the model's transfer fractions at the int1 testbench's four steps | fraction_error |
 | `agreement` | at the corner: the int1, offset and `range` testbenches, then 120 cycles of the swing stimulus on transistors, whose DOUT and sampled input drive the model's integrators from the same start state | int1_peak_err_pct |
 | `decimator` | `rtl/sinc3.sv` in Icarus on an 8000-bit model stream and a full-scale stream against a Python decimation, and a reset test | failures, unknown_outputs |
 | `decimator_flow` | the kit's OpenROAD flow on `rtl/sinc3.sv`, slow and fast corners with a 5% derate | violations, setup_slack_ns, hold_slack_ns |

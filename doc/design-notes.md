@@ -174,8 +174,11 @@ Figures are from schematic simulation unless a note says otherwise.
   zero, and the same error moves it by 10%.
 - The model testbench's fault check took 32 minutes of a CI run, because
   signoff runs the model testbench at four corners on a clean and on a
-  patched copy, each running its own int1 testbench. It runs outside CI
-  (`make fault-model`) until CI has the time for it.
+  patched copy, each running its own int1 testbench, and the model's three
+  minutes in Icarus. The transfer check now has its own short testbench,
+  `transfer` (cmim, int1 and range testbenches, then the model's transfer
+  fractions: about nine minutes a corner), which holds the model_transfer row,
+  and the fault is judged on it in CI.
 
 ## Comparator
 

@@ -12,7 +12,7 @@ on the model.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot |
 | --- | --- | --- | --- | --- |
-| model.transfer_error | 0.00013358 | 0.0001604 | 0.00015108 | 0.00024735 |
+| model.transfer_error (since printed by the `transfer` testbench as transfer.fraction_error) | 0.00013358 | 0.0001604 | 0.00015108 | 0.00024735 |
 | model.sndr_db (worst of three cases) | 59.845 | 60.078 | 59.852 | 59.983 |
 | model.sndr_nominal_db | 60.323 | 60.342 | 60.421 | 60.42 |
 | model.sndr_high_db (every coefficient +3%) | 59.845 | 60.078 | 59.852 | 59.983 |
