@@ -170,8 +170,10 @@ run of the schematic.
        limits.
      - A short whole-modulator testbench: 40 cycles at 1.02 V, then -0.5 V,
        recovery within 200 cycles.
-     - overload testbench and the project's row overload_recovery at every
-       corner, 122 to 128 cycles with int1 extracted (CI run). The decoded value is the
+     - overload testbench and the project's row overload_recovery, 122 to
+       128 cycles at all four corners with int1 extracted (CI run on commit
+       ecc3e32); since then the row is held at tt and ss_cold, where the OTAs
+       have the least headroom, because each run takes 15 minutes. The decoded value is the
        sinc2 of 40 averaged over 40 cycles (the decimator's sinc3), because
        a single sinc2 at ff_hot keeps up to 5.8 mV of ripple and static
        error at -0.5 V long after recovery.

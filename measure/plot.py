@@ -14,6 +14,8 @@ from .sinc import sinc2_weights, sliding_sinc2
 from .waveform import read_wrdata, sample
 
 SINE_LENGTH = 16
+# a close view of 12 clock cycles from cycle 200, well after start-up
+CLOSE_START, CLOSE_CYCLES = 200, 12
 RAMP_LENGTH = 40
 RAMP_SPAN = 0.6
 
@@ -43,6 +45,33 @@ def converted_sine(run, out):
     bottom.legend(loc="upper right", fontsize="small")
     figure.tight_layout()
     return save(figure, out / "converted_sine.png")
+
+
+def close_cycles(run, out):
+    """x1, x2 and DOUT of the swing bench over a few clock cycles."""
+    time, wave = read_wrdata(run / "swing.txt", SWING_NAMES)
+    clock = wave["clk"]
+    rising = np.nonzero((clock[:-1] < 0.5 * np.max(clock)) & (clock[1:] >= 0.5 * np.max(clock)))[0]
+    if rising.size < CLOSE_START + CLOSE_CYCLES + 1:
+        raise ValueError(f"{run / 'swing.txt'}: {rising.size} clock cycles, "
+                         f"{CLOSE_START + CLOSE_CYCLES + 1} needed")
+    start, stop = time[rising[CLOSE_START]], time[rising[CLOSE_START + CLOSE_CYCLES]]
+    shown = (time >= start) & (time <= stop)
+    t = (time[shown] - start) * 1e9
+
+    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(7, 4.5),
+                                         gridspec_kw={"height_ratios": [3, 1]})
+    top.plot(t, (wave["x1p"] - wave["x1n"])[shown], label="x1", linewidth=0.8)
+    top.plot(t, (wave["x2p"] - wave["x2n"])[shown], label="x2", linewidth=0.8)
+    top.set_ylabel("integrator output (V)")
+    top.legend(loc="upper right", fontsize="small")
+    bottom.plot(t, wave["dout"][shown], label="DOUT", linewidth=0.8, color="0.2")
+    bottom.plot(t, wave["clko"][shown], label="CLKO", linewidth=0.6, color="0.6")
+    bottom.set_ylabel("VDDD side (V)")
+    bottom.set_xlabel(f"time from clock cycle {CLOSE_START} (ns)")
+    bottom.legend(loc="upper right", fontsize="small")
+    figure.tight_layout()
+    return save(figure, out / "swing_cycles.png")
 
 
 def ramp_error(run, out, skip=60):
@@ -134,6 +163,7 @@ def main(argv=None):
     print(f"plotting the {options.kind} record in {run}")
     if options.kind == "sine":
         converted_sine(run, out)
+        close_cycles(run, out)
     elif options.kind == "ramp":
         ramp_error(run, out)
     else:

@@ -30,7 +30,7 @@ DC gain does not depend on a capacitor ratio.
 
 ## Results
 
-The table comes from one run of CI's script on a clean clone of commit d46dab4 on 2026-12-24
+The table comes from one run of CI's script on a clean clone of commit bb9df6f on 2026-12-24
 (`HOME=$(mktemp -d) CI=true bash .ci/run`), which ended with `SIGNOFF OPEN` for
 `signoff/iglisma.toml` and `SIGNOFF PASS` for `signoff/int1.toml`. The first integrator's
 two cells, int1_ota and int1_sc, are simulated from their extracted layout (capacitance
@@ -79,7 +79,7 @@ Figures from `HOME=$(mktemp -d) CI=true bash .ci/run`; the last column says whic
 | int2_pm_p1 | int2.pm_p1_deg | >= 45 | 70.33 | 70.64 | 70.92 | 70.02 | deg | schematic |
 | int2_cm_pm_p1 | int2.cm_pm_p1_deg | >= 45 | 80.89 | 79.74 | 80.79 | 82.69 | deg | schematic |
 | overload_recovery | overload.recovery_cycles | <= 200 | 128 | 122 |  |  | cycles | int1_ota and int1_sc extracted, the rest schematic |
-| model_transfer | model.transfer_error | <= 0.001 | 0.0001336 | 0.0001604 | 0.0001511 | 0.0002473 |  | model, with block figures from int1_ota and int1_sc extracted, the rest schematic |
+| model_transfer | transfer.fraction_error | <= 0.001 | 0.0001336 | 0.0001604 | 0.0001511 | 0.0002473 |  | model against transistors, int1_ota and int1_sc extracted, the rest schematic |
 | clock_nonoverlap | clkgen.nonoverlap_ns | >= 0.8 <= 3 | 1.51 | 1.633 | 2.113 | 1.477 | ns | schematic |
 | comparator_delay | comparator.delay_ns | <= 6 | 1.439 | 1.595 | 2.033 | 1.38 | ns | schematic |
 | shifter_capture | lshift.capture_errors | <= 0 | 0 | 0 | 0 | 0 | bits | schematic |
@@ -97,8 +97,8 @@ layout where the patch touches it, and reruns the check that the patch must fail
 | `bias_resistor` | the bias block's cascode resistor XRP at a tenth of its length, so VBPC sits about 58 mV below VBP | ota1_gain in `signoff/iglisma.toml` | caught: OTA1's gain falls to 51.0 dB (ss_hot) to 52.9 dB, against the 60 dB row |
 | `half_tail` | OTA1's tail device at half its width, in the schematic and the layout script | int1_slew in `signoff/iglisma.toml` | not caught: the extracted int1 still slews 102.09 V/us at ss_hot, just above the 102 V/us row, because the design has about 1.7 times the row's slew. It is a listed miss in `signoff/pending` |
 | `open_unit` | one Ci1 unit's top-plate via left out of the layout script | LVS in `signoff/int1.toml` | caught: the layout no longer matches the schematic |
-| `bias_long_resistor` | the bias block's cascode resistor XRP at three times its length, so VBPC sits 1.66 V below VBP and both OTAs lose the top of their swing | model_transfer in `signoff/iglisma.toml`, on the `transfer` testbench | caught at ss_cold in a `signoff sim` of the `transfer` testbench on a patched copy, 2026-12-24: the model misses the int1 testbench's sagging transfer fraction by 0.00426 (row 0.001; 0.00016 unpatched). The CI run on commit d46dab4 caught it on the model testbench at ss_cold (0.00426) and ss_hot (0.00396) |
-| `sinc3_narrow_integrators` | the decimator's integrators and combs one bit too narrow (15 bits) | decimator_bench in `signoff/iglisma.toml` | caught in a `signoff run --only faults` of the decimator's two testbenches on 2026-12-24: 133 mismatched words |
+| `bias_long_resistor` | the bias block's cascode resistor XRP at three times its length, so VBPC sits 1.66 V below VBP and both OTAs lose the top of their swing | model_transfer in `signoff/iglisma.toml`, on the `transfer` testbench | caught: the model misses the int1 testbench's sagging transfer fraction by 0.00426 at ss_cold and 0.00396 at ss_hot (row 0.001; 0.00089 at tt and 0.00033 at ff_hot; 0.00013 to 0.00025 unpatched) |
+| `sinc3_narrow_integrators` | the decimator's integrators and combs one bit too narrow (15 bits) | decimator_bench in `signoff/iglisma.toml` | caught: 133 mismatched words |
 
 The figures are from the CI run named under Results.
 
@@ -120,11 +120,11 @@ design is signed off; `SIGNOFF OPEN` means every failure is on the list in
 | `make spectrum` | a 4198-cycle transistor record at tt and the SNDR of its last 4096 decisions, about three hours (`doc/runs/spectrum.md`) |
 
 CI calls `.ci/run`, which installs the Python packages, runs `make test` and
-prints `signoff/pending`. A full CI run takes about 70 minutes on eight
-cores, because the whole-modulator testbenches simulate up to 500 clock
-cycles of every transistor at each corner with the extracted first
-integrator, and the model and agreement testbenches run their own block
-testbenches at each corner. `doc/runs/ci-time.md`
+prints `signoff/pending`. A full CI run took 79 minutes on eight cores
+(clean clone of commit bb9df6f), because the whole-modulator testbenches
+simulate up to 500 clock cycles of every transistor at each corner with the
+extracted first integrator, and the model, transfer and agreement
+testbenches run their own block testbenches at each corner. `doc/runs/ci-time.md`
 records where the time goes.
 
 ## Top cell

@@ -55,7 +55,7 @@ every corner, with the run that made it and the netlist it was simulated on:
 the first integrator's two cells are extracted from their layout
 (capacitance only) and the other blocks are simulated from their schematics.
 `make results` writes it from the last sign-off run. The main figures of
-that run (CI's script on a clean clone of commit d46dab4, 2026-12-24) are
+that run (CI's script on a clean clone of commit bb9df6f, 2026-12-24) are
 these, the range being over the four corners.
 
 | Figure | Value | Source |
@@ -107,7 +107,7 @@ netlist or view was simulated):
 | int2_pm_p1 | int2.pm_p1_deg | >= 45 | 70.33 | 70.64 | 70.92 | 70.02 | deg | schematic |
 | int2_cm_pm_p1 | int2.cm_pm_p1_deg | >= 45 | 80.89 | 79.74 | 80.79 | 82.69 | deg | schematic |
 | overload_recovery | overload.recovery_cycles | <= 200 | 128 | 122 |  |  | cycles | int1_ota and int1_sc extracted, the rest schematic |
-| model_transfer | model.transfer_error | <= 0.001 | 0.0001336 | 0.0001604 | 0.0001511 | 0.0002473 |  | model, with block figures from int1_ota and int1_sc extracted, the rest schematic |
+| model_transfer | transfer.fraction_error | <= 0.001 | 0.0001336 | 0.0001604 | 0.0001511 | 0.0002473 |  | model against transistors, int1_ota and int1_sc extracted, the rest schematic |
 | clock_nonoverlap | clkgen.nonoverlap_ns | >= 0.8 <= 3 | 1.51 | 1.633 | 2.113 | 1.477 | ns | schematic |
 | comparator_delay | comparator.delay_ns | <= 6 | 1.439 | 1.595 | 2.033 | 1.38 | ns | schematic |
 | shifter_capture | lshift.capture_errors | <= 0 | 0 | 0 | 0 | 0 | bits | schematic |
@@ -127,6 +127,11 @@ integrator outputs:
 
 ![converted sine](plots/converted_sine.png)
 
+Twelve clock cycles of the same record from cycle 200: x1 and x2, and DOUT
+and CLKO on the VDDD side of the level shifters:
+
+![integrators and DOUT](plots/swing_cycles.png)
+
 The sinc2-decoded output of a slow ramp across +-0.6 V at tt (the ramp
 testbench of the same run), less its best-fit line:
 
@@ -144,7 +149,7 @@ the same parameters:
 
 ![model spectrum](plots/model_spectrum.png)
 
-`make plots` draws these four from the last sign-off run's records.
+`make plots` draws these five from the last sign-off run's records.
 
 The first integrator's two cells as drawn by `ip/layout/int1.py` (int1_ota,
 50.2 x 143.3 um, and int1_sc, 240.0 x 230.2 um), from `make layout-plots`:
