@@ -228,8 +228,8 @@ constant), finite-gain leakage, incomplete sampling, OTA1's offset, the OTAs'
 output limits and kT/C noise from a fixed seed. `measure/model.py` runs it in
 Icarus and `measure/sndr.py` measures SNDR: eight coherent tones at odd bins
 161 to 175 of 65536, a 4-term Blackman-Harris window, noise from bin 4 to
-the band edge. `measure/modelbench.py` is the `model` and `agreement`
-testbenches, and `measure/ratios.py` reads a1, c2 and a2 from the netlist.
+the band edge. `measure/modelbench.py` is the `model`, `transfer` and
+`agreement` testbenches, and `measure/ratios.py` reads a1, c2 and a2 from the netlist.
 `rtl/sinc3.sv` is the decimator, described with its ports in
 `doc/datasheet.md`.
 

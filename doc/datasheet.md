@@ -183,9 +183,11 @@ switch time constant from the int1 and int2 testbenches, OTA1's systematic
 offset, the OTAs' output ranges and OTA1's noise from a DC servo, and a1, c2
 and a2 from the netlist, with the kit's cmim value at the corner. OTA1's noise
 is an estimate from a noise analysis at the held operating point, because
-ngspice has no periodic noise analysis. The `agreement` testbench checks the
-model against transistors by replaying the transistors' own DOUT into the
-model's integrators over one signal period.
+ngspice has no periodic noise analysis. The `transfer` testbench compares the
+model's transferred charge fractions with the int1 testbench's at four step
+sizes, and the `agreement` testbench checks the model against transistors by
+replaying the transistors' own DOUT into the model's integrators over one
+signal period.
 
 ## Limits not met
 
