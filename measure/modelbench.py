@@ -1,8 +1,8 @@
 """Loop model benches: block testbenches at the corner, then the model.
 
 Run by signoff as command benches, `python3 -m measure.modelbench model`, `transfer` or
-`agreement`, in the project's root. Each run simulates its own block testbenches through signoff's header
-and netlist, so no figure is carried from another bench or corner.
+`agreement`, in the project's root. Each run simulates its own block testbenches through
+signoff's header and netlist, so no figure is carried from another bench or corner.
 """
 
 import argparse
@@ -110,7 +110,7 @@ def transfer_bench():
 
     The int1 testbench takes each fraction as the difference of a rising and a falling step,
     in which OTA1's offset cancels, so the offset testbench is not run and the offset keeps
-    the ideal model's zero; OTA2 is not in the replay.
+    the ideal model's zero. x2 is not read, so int2's figures stay ideal too.
     """
     env = blocks.environment()
     params, int1 = loop_filter(env)

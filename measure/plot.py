@@ -50,8 +50,8 @@ def converted_sine(run, out):
 def close_cycles(run, out):
     """x1, x2 and DOUT of the swing bench over a few clock cycles."""
     time, wave = read_wrdata(run / "swing.txt", SWING_NAMES)
-    clock = wave["clk"]
-    rising = np.nonzero((clock[:-1] < 0.5 * np.max(clock)) & (clock[1:] >= 0.5 * np.max(clock)))[0]
+    clock, level = wave["clk"], 0.5 * np.max(wave["clk"])
+    rising = np.nonzero((clock[:-1] < level) & (clock[1:] >= level))[0]
     if rising.size < CLOSE_START + CLOSE_CYCLES + 1:
         raise ValueError(f"{run / 'swing.txt'}: {rising.size} clock cycles, "
                          f"{CLOSE_START + CLOSE_CYCLES + 1} needed")
