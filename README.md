@@ -120,8 +120,8 @@ design is signed off; `SIGNOFF OPEN` means every failure is on the list in
 | `make spectrum` | a 4198-cycle transistor record at tt and the SNDR of its last 4096 decisions, about three hours (`doc/runs/spectrum.md`) |
 
 CI calls `.ci/run`, which installs the Python packages, runs `make test` and
-prints `signoff/pending`. A full CI run took 79 minutes on eight cores
-(clean clone of commit bb9df6f), because the whole-modulator testbenches
+prints `signoff/pending`. A full CI run took 65 minutes on eight cores
+(clean clone of commit 0f5f187), because the whole-modulator testbenches
 simulate up to 500 clock cycles of every transistor at each corner with the
 extracted first integrator, and the model, transfer and agreement
 testbenches run their own block testbenches at each corner. `doc/runs/ci-time.md`
