@@ -9,7 +9,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from .post import FULL_SCALE, SWING_NAMES, VREF, decisions
+from .post import FULL_SCALE, SWING_NAMES, VREF, clock_edges, decisions, window
 from .sinc import sinc2_weights, sliding_sinc2
 from .waveform import read_wrdata, sample
 
@@ -50,12 +50,9 @@ def converted_sine(run, out):
 def close_cycles(run, out):
     """x1, x2 and DOUT of the swing bench over a few clock cycles."""
     time, wave = read_wrdata(run / "swing.txt", SWING_NAMES)
-    clock, level = wave["clk"], 0.5 * np.max(wave["clk"])
-    rising = np.nonzero((clock[:-1] < level) & (clock[1:] >= level))[0]
-    if rising.size < CLOSE_START + CLOSE_CYCLES + 1:
-        raise ValueError(f"{run / 'swing.txt'}: {rising.size} clock cycles, "
-                         f"{CLOSE_START + CLOSE_CYCLES + 1} needed")
-    start, stop = time[rising[CLOSE_START]], time[rising[CLOSE_START + CLOSE_CYCLES]]
+    rising, _ = clock_edges(time, wave["clk"])
+    edges = window(rising, CLOSE_START, CLOSE_CYCLES + 1, "clock cycles")
+    start, stop = edges[0], edges[-1]
     shown = (time >= start) & (time <= stop)
     t = (time[shown] - start) * 1e9
 
