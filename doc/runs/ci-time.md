@@ -50,7 +50,10 @@ The run is more than twice the 30-minute aim. The rows need about 21,500 s of ng
 Icarus runs, so eight cores need at least 45 minutes for them. The faults run side by
 side, and the longest of them sets their time.
 
-An earlier run of the same testbenches, on commit bb9df6f, took 4749 s (rows 3599 s,
+A later run on a clean clone of commit 3bac260, which changes only a plot script and the
+docs, exited 0 after 4484 s (rows 3377 s, faults 1001 s) with the same figures, while a
+plot of its swing record was drawn beside it. An earlier run of the same testbenches, on
+commit bb9df6f, took 4749 s (rows 3599 s,
 faults 1015 s) while short test and plot runs shared the machine, and gave the same
 figures. The model fault used to be checked on the model testbench, where it took 1911 s
 of the CI run on commit d46dab4. Since commit bb9df6f it is checked on the shorter
