@@ -1,6 +1,7 @@
 * Iglisma agreement record
 .include $ROOT/ip/iglisma.spice
 .include $ROOT/ip/int1.spice
+.include $ROOT/ip/int2.spice
 .include $ROOT/bench/lib/modulator.spice
 
 * 0.6 V peak differential at 250 kHz, as in the swing bench

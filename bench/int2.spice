@@ -1,4 +1,5 @@
 Iglisma second integrator testbench
+.include $ROOT/ip/int2.spice
 
 * Some held states need more than the default 100 iterations for their operating point.
 .options method=gear reltol=1e-4 itl1=500
@@ -8,20 +9,18 @@ vdd vdd 0 {vdd}
 iref vdd iref 20u
 xbias vdd 0 iref vbp vbpc vbn vbnc bias
 
-* references and VCM, 10 ohm to each integrator
+* references and VCM, 10 ohm each
 vrefp_src vrefp_src 0 1.925
 vrefn_src vrefn_src 0 1.075
 vcm_src vcm_src 0 1.5
-rrefp_d vrefp_src vrefp_d 10
-rrefn_d vrefn_src vrefn_d 10
-rcm_d vcm_src vcm_d 10
-rrefp_l vrefp_src vrefp_l 10
-rrefn_l vrefn_src vrefn_l 10
-rcm_l vcm_src vcm_l 10
+rrefp vrefp_src vrefp 10
+rrefn vrefn_src vrefn 10
+rcm vcm_src vcm 10
 
-* clock through 50 ohm, eight cycles and then phase 2 held
-* CLK rises at 10 ns + 50 ns k. The control block turns the pulse around to hold phase 1.
-vclk clk_src 0 PULSE(0 {vdd} 10n 0.5n 0.5n 24.5n 50n 8)
+* clock through 50 ohm: eight cycles, phase 2 held, then phase 1 held
+* CLK rises at 10 ns + 50 ns k. The second source raises CLK once more at 460 ns and holds it high.
+vclk clk_src clk_hold PULSE(0 {vdd} 10n 0.5n 0.5n 24.5n 50n 8)
+vhold clk_hold 0 PWL(0 0 460n 0 460.5n {vdd})
 rclk clk_src clk 50
 
 * DAC polarity, v = +1 while Q is high, changing 5 ns into phase 1
@@ -44,121 +43,126 @@ xclk vdd 0 clk q qb p1 p1b p1d p1db p2 p2b p2d p2db r1 r1b r0 r0b clkgen
 * With the DAC pattern above, x2 should step by -0.027, +0.427, -0.427 and +0.027 V in cycles 4 to 7.
 vinp_src inp_src 0 PWL(0 1.5 200n 1.5 201n 1.75 300n 1.75 301n 1.25 400n 1.25 401n 1.5)
 vinn_src inn_src 0 PWL(0 1.5 200n 1.5 201n 1.25 300n 1.25 301n 1.75 400n 1.75 401n 1.5)
-rinp_d inp_src inp_d 100
-rinn_d inn_src inn_d 100
-rinp_l inp_src inp_l 100
-rinn_l inn_src inn_l 100
+rinp inp_src inp 100
+rinn inn_src inn 100
 
-* integrator under test, loaded by the comparator
-xdut vdd 0 inp_d inn_d vrefp_d vrefn_d vcm_d x2p x2n p1 p1b p1d p1db p2 p2b p2d p2db
-+ r1 r1b r0 r0b vbp vbpc vbn vbnc int2
-* The comparators' decisions are not used, so their hold latches get no start state. An .ic on
-* them makes the first operating point fail.
-xcmp_d vdd 0 x2p x2n p1 p1b vbn cq_d cqb_d comparator
-
-* copy of int2 built from its two cells, with a Tian probe in each output
+* int2 built from its two cells, with a Tian probe in each output, loaded by the comparator
 * Each probe is a series source toward the network and a current source into the amplifier output.
-xloop_ota vdd 0 sumn_l sump_l oap oan cmc_l vbp vbpc vbn vbnc int2_ota
-vprb_p outp_l oap dc 0 ac 0
-vprb_n outn_l oan dc 0 ac 0
+* The comparator's decisions are not used, so its hold latch gets no start state. An .ic on it
+* makes the first operating point fail.
+xota vdd 0 sumn sump oap oan cmc vbp vbpc vbn vbnc int2_ota
+vprb_p x2p oap dc 0 ac 0
+vprb_n x2n oan dc 0 ac 0
 iprb_p 0 oap dc 0 ac 0
 iprb_n 0 oan dc 0 ac 0
-xloop_sc vdd 0 inp_l inn_l vrefp_l vrefn_l vcm_l outp_l outn_l sump_l sumn_l cmc_l
+xsc vdd 0 inp inn vrefp vrefn vcm x2p x2n sump sumn cmc
 + p1 p1b p1d p1db p2 p2b p2d p2db r1 r1b r0 r0b vbn int2_sc
-xcmp_l vdd 0 outp_l outn_l p1 p1b vbn cq_l cqb_l comparator
+xcmp vdd 0 x2p x2n p1 p1b vbn cq cqb comparator
 
-* guess the held state of both integrators
-.nodeset v(x2p)=1.5 v(x2n)=1.5 v(xdut.sump)=1.5 v(xdut.sumn)=1.5 v(xdut.cmc)=0.94
-.nodeset v(xdut.xota.foldp)={vdd-0.43} v(xdut.xota.foldn)={vdd-0.43} v(xdut.xota.tail)=0.64
-.nodeset v(xdut.xota.snkp)=0.4 v(xdut.xota.snkn)=0.4
-.nodeset v(outp_l)=1.5 v(outn_l)=1.5 v(oap)=1.5 v(oan)=1.5 v(sump_l)=1.5 v(sumn_l)=1.5 v(cmc_l)=0.94
-.nodeset v(xloop_ota.foldp)={vdd-0.43} v(xloop_ota.foldn)={vdd-0.43} v(xloop_ota.tail)=0.64
-.nodeset v(xloop_ota.snkp)=0.4 v(xloop_ota.snkn)=0.4
+* guess the held state of the integrator
+.nodeset v(x2p)=1.5 v(x2n)=1.5 v(oap)=1.5 v(oan)=1.5 v(sump)=1.5 v(sumn)=1.5 v(cmc)=0.94
+.nodeset v(xota.foldp)={vdd-0.43} v(xota.foldn)={vdd-0.43} v(xota.tail)=0.64
+.nodeset v(xota.snkp)=0.4 v(xota.snkn)=0.4
 
 * DC ties for the held phase
 * The summing nodes and the CMFB node have no DC path. Each is tied through 1 GOhm to its
 * output, offset by a source, so the operating point is defined without amplifying the error of an
-* absolute tie. Before the transients the offsets put the outputs at about VCM; before the AC
-* analyses they are set to the voltages at the end of the transient, which reproduces the held
-* phase. The ties leak about 3e-5 of x2 a cycle, some twenty times less than the finite gain, and
-* act only below about 1 kHz. Ties of 1 TOhm leave the operating point unsolvable.
-vtsp_d x2p tsp_d 0
-rtsp_d tsp_d xdut.sump 1g
-vtsn_d x2n tsn_d 0
-rtsn_d tsn_d xdut.sumn 1g
-rtap_d x2p tavg_d 1g
-rtan_d x2n tavg_d 1g
-vtcm_d tcm_d tavg_d -0.55
-rtcm_d tcm_d xdut.cmc 1g
-vtsp_l outp_l tsp_l 0
-rtsp_l tsp_l sump_l 1g
-vtsn_l outn_l tsn_l 0
-rtsn_l tsn_l sumn_l 1g
-rtap_l outp_l tavg_l 1g
-rtan_l outn_l tavg_l 1g
-vtcm_l tcm_l tavg_l -0.55
-rtcm_l tcm_l cmc_l 1g
+* absolute tie. Before the transient the offsets put the outputs at about VCM; before the AC
+* analyses they are set to the held state, which reproduces the held phase. The ties leak about
+* 3e-5 of x2 a cycle, some twenty times less than the finite gain, and act only below about
+* 1 kHz. Ties of 1 TOhm leave the operating point unsolvable.
+vtsp x2p tsp 0
+rtsp tsp sump 1g
+vtsn x2n tsn 0
+rtsn tsn sumn 1g
+rtap x2p tavg 1g
+rtan x2n tavg 1g
+vtcm tcm tavg -0.55
+rtcm tcm cmc 1g
 
-.save v(vdd) v(x2p) v(x2n) v(oap) v(oan) v(outp_l) v(outn_l) v(sump_l) v(sumn_l) v(cmc_l)
+.save v(vdd) v(x2p) v(x2n) v(oap) v(oan) v(sump) v(sumn) v(cmc)
 .save i(vprb_p) i(vprb_n)
 
 .control
 set num_threads=1
 
+* run the steps, hold phase 2, then hold phase 1
+* The transient runs at reltol 1e-3. Its held states set the ties, and the operating points and
+* AC analyses run at 1e-4. Each operating point starts with gmin stepping, because the plain
+* Newton iteration from zero spends its 500 iterations and fails on every held state.
+option reltol=1e-3
+echo "int2: transient of eight cycles, phase 2 held from 410 ns, phase 1 from 461 ns"
+tran 0.5n 510n
+option reltol=1e-4 noopiter
+let last = length(v(vdd)) - 1
+let supply = v(vdd)[last]
+set vsup = "$&supply"
+
+* coefficients of the integrator, from cycles 4 to 7
+let x2 = v(x2p) - v(x2n)
+let dx2 = vector(8)
+let k = 4
+while k lt 8
+  let t_start = 35n + 50n*k
+  let t_end = 60n + 50n*k
+  meas tran x2_start find x2 at=$&t_start
+  meas tran x2_end find x2 at=$&t_end
+  let dx2[k] = x2_end - x2_start
+  let k = k + 1
+end
+print dx2
+let coef = (dx2[4] + dx2[5] - dx2[6] - dx2[7]) / 2
+set c2 = "$&coef"
+let coef = (dx2[5] - dx2[4] + dx2[7] - dx2[6]) / (4*0.85)
+set a2 = "$&coef"
+
+* held states, phase 2 at 455 ns and phase 1 at the end
+meas tran x2p_p2 find v(x2p) at=455n
+meas tran x2n_p2 find v(x2n) at=455n
+meas tran sump_p2 find v(sump) at=455n
+meas tran sumn_p2 find v(sumn) at=455n
+meas tran cmc_p2 find v(cmc) at=455n
+let state = vector(10)
+let state[0] = x2p_p2
+let state[1] = x2n_p2
+let state[2] = sump_p2
+let state[3] = sumn_p2
+let state[4] = cmc_p2
+let state[5] = v(x2p)[last]
+let state[6] = v(x2n)[last]
+let state[7] = v(sump)[last]
+let state[8] = v(sumn)[last]
+let state[9] = v(cmc)[last]
+set state = ( $&state )
+
 foreach phase 2 1
 
-  * hold phase 1 by inverting the clock, so it stays high after the last cycle
+  * hold CLK high from time zero for the phase 1 operating point
   if $phase eq 1
-    alter @vclk[pulse] = [ $vsup 0 35n 0.5n 0.5n 24.5n 50n 8 ]
-  end
-  alter vtsp_l dc = 0
-  alter vtsn_l dc = 0
-  alter vtcm_l dc = -0.55
-
-  echo "int2: transient of eight cycles, phase $phase held at the end"
-  tran 0.5n 440n
-  let last = length(v(vdd)) - 1
-  let supply = v(vdd)[last]
-  set vsup = "$&supply"
-
-  * coefficients of the integrator under test, from cycles 4 to 7
-  if $phase eq 2
-    let x2 = v(x2p) - v(x2n)
-    let dx2 = vector(8)
-    let k = 4
-    while k < 8
-      let t_start = 35n + 50n*k
-      let t_end = 60n + 50n*k
-      meas tran x2_start find x2 at=$&t_start
-      meas tran x2_end find x2 at=$&t_end
-      let dx2[k] = x2_end - x2_start
-      let k = k + 1
-    end
-    print dx2
-    let coef = (dx2[4] + dx2[5] - dx2[6] - dx2[7]) / 2
-    set c2 = "$&coef"
-    let coef = (dx2[5] - dx2[4] + dx2[7] - dx2[6]) / (4*0.85)
-    set a2 = "$&coef"
+    alter @vhold[pwl] = [ 0 $vsup 1u $vsup ]
+    set held = ( $state[6] $state[7] $state[8] $state[9] $state[10] )
+  else
+    set held = ( $state[1] $state[2] $state[3] $state[4] $state[5] )
   end
 
-  * offsets that reproduce the held state of the copy in its ties
-  let tie_p = v(outp_l)[last] - v(sump_l)[last]
-  let tie_n = v(outn_l)[last] - v(sumn_l)[last]
-  let tie_cm = v(cmc_l)[last] - 0.5*(v(outp_l)[last] + v(outn_l)[last])
-  let x2_held = v(outp_l)[last] - v(outn_l)[last]
-  let cm_held = 0.5*(v(outp_l)[last] + v(outn_l)[last])
-  set held = ( $&x2_held $&cm_held )
+  * offsets that reproduce the held state in the ties
+  let tie_p = $held[1] - $held[3]
+  let tie_n = $held[2] - $held[4]
+  let cm_held = 0.5*($held[1] + $held[2])
+  let tie_cm = $held[5] - cm_held
+  let x2_held = $held[1] - $held[2]
   set tie = ( $&tie_p $&tie_n $&tie_cm )
+  set held = ( $&x2_held $&cm_held )
   print x2_held cm_held
-  alter vtsp_l dc = $&tie_p
-  alter vtsn_l dc = $&tie_n
-  alter vtcm_l dc = $&tie_cm
+  alter vtsp dc = $&tie_p
+  alter vtsn dc = $&tie_n
+  alter vtcm dc = $&tie_cm
   op
 
   * correct the offsets once for junction leakage through the ties
   * At ff_hot the leakage out of CMC drops some 35 mV across its tie, which moves the output CM.
-  let x2_error = v(outp_l) - v(outn_l) - $held[1]
-  let cm_error = 0.5*(v(outp_l) + v(outn_l)) - $held[2]
+  let x2_error = v(x2p) - v(x2n) - $held[1]
+  let cm_error = 0.5*(v(x2p) + v(x2n)) - $held[2]
   let ties = vector(7)
   let ties[0] = $tie[1] - 0.5*x2_error
   let ties[1] = $tie[2] + 0.5*x2_error
@@ -169,12 +173,12 @@ foreach phase 2 1
   let ties[6] = ties[1] + 0.5
   set ties = ( $&ties )
   print x2_error cm_error
-  alter vtsp_l dc = $ties[1]
-  alter vtsn_l dc = $ties[2]
-  alter vtcm_l dc = $ties[3]
+  alter vtsp dc = $ties[1]
+  alter vtsn dc = $ties[2]
+  alter vtcm dc = $ties[3]
   op
-  let x2_op = v(outp_l) - v(outn_l)
-  let cm_op = 0.5*(v(outp_l) + v(outn_l))
+  let x2_op = v(x2p) - v(x2n)
+  let cm_op = 0.5*(v(x2p) + v(x2n))
   print x2_op cm_op
 
   * differential loop, voltage then current injection
@@ -193,7 +197,7 @@ foreach phase 2 1
   alter iprb_n ac = 0
 
   * combine as Tian, T = (Tv Ti - 1) / (Tv + Ti + 2)
-  let tv = -({$p_voltage}.oap - {$p_voltage}.oan) / ({$p_voltage}.outp_l - {$p_voltage}.outn_l)
+  let tv = -({$p_voltage}.oap - {$p_voltage}.oan) / ({$p_voltage}.x2p - {$p_voltage}.x2n)
   let inet = -({$p_current}.vprb_p#branch - {$p_current}.vprb_n#branch) / 2
   let ti = (1 - inet) / inet
   let t_dm = (tv*ti - 1) / (tv + ti + 2)
@@ -204,7 +208,7 @@ foreach phase 2 1
   let pole = cross_dm/1e6
   let margin = 180 + phase_dm
   if $phase eq 2
-    let gain = ({$p_voltage}.oap - {$p_voltage}.oan) / ({$p_voltage}.sump_l - {$p_voltage}.sumn_l)
+    let gain = ({$p_voltage}.oap - {$p_voltage}.oan) / ({$p_voltage}.sump - {$p_voltage}.sumn)
     let gain_100 = db(gain[0])
     set gain_db = "$&gain_100"
     set pole_mhz = "$&pole"
@@ -230,7 +234,7 @@ foreach phase 2 1
   alter iprb_n ac = 0
 
   * combine as Tian
-  let tv = -({$p_voltage}.oap + {$p_voltage}.oan) / ({$p_voltage}.outp_l + {$p_voltage}.outn_l)
+  let tv = -({$p_voltage}.oap + {$p_voltage}.oan) / ({$p_voltage}.x2p + {$p_voltage}.x2n)
   let inet = -({$p_current}.vprb_p#branch + {$p_current}.vprb_n#branch) / 2
   let ti = (1 - inet) / inet
   let t_cm = (tv*ti - 1) / (tv + ti + 2)
@@ -253,21 +257,21 @@ foreach phase 2 1
     echo "int2: gain at the ends of the output range"
     alter vprb_p ac = 1
     alter vprb_n ac = -1
-    alter vtsp_l dc = $ties[4]
-    alter vtsn_l dc = $ties[5]
+    alter vtsp dc = $ties[4]
+    alter vtsn dc = $ties[5]
     op
-    let x2_high = v(outp_l) - v(outn_l)
+    let x2_high = v(x2p) - v(x2n)
     print x2_high
     ac lin 1 100 100
     set p_high = $curplot
-    alter vtsp_l dc = $ties[6]
-    alter vtsn_l dc = $ties[7]
+    alter vtsp dc = $ties[6]
+    alter vtsn dc = $ties[7]
     op
-    let x2_low = v(outp_l) - v(outn_l)
+    let x2_low = v(x2p) - v(x2n)
     print x2_low
     ac lin 1 100 100
-    let gain_low = db((v(oap) - v(oan)) / (v(sump_l) - v(sumn_l)))
-    let gain_high = db(({$p_high}.oap - {$p_high}.oan) / ({$p_high}.sump_l - {$p_high}.sumn_l))
+    let gain_low = db((v(oap) - v(oan)) / (v(sump) - v(sumn)))
+    let gain_high = db(({$p_high}.oap - {$p_high}.oan) / ({$p_high}.sump - {$p_high}.sumn))
     print gain_high gain_low
     let gain_range = min(gain_low, gain_high)
     set gain_1v_db = "$&gain_range"

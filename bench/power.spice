@@ -1,14 +1,15 @@
 * Iglisma power bench
 .include $ROOT/ip/iglisma.spice
 .include $ROOT/ip/int1.spice
+.include $ROOT/ip/int2.spice
 .include $ROOT/bench/lib/modulator.spice
 
 * -3 dBFS sine while converting
 vinp inp_src in_cm sin(0 0.3 250k {tclk})
 vinn inn_src in_cm sin(0 -0.3 250k {tclk})
 
-* average over 60 whole cycles after 60 start-up cycles
-.param tfrom={tclk+60*period} tto={tclk+120*period}
+* average over one signal period of 80 whole cycles after 20 start-up cycles
+.param tfrom={tclk+20*period} tto={tclk+100*period}
 .save i(vsup) i(vsupd) v(vdd) v(vddd) v(iref)
 .tran 0.2n {tto+period} 0 1n uic
 .meas tran vdd_current avg i(vsup) from={tfrom} to={tto}

@@ -1,12 +1,13 @@
 * Iglisma ramp bench
 .include $ROOT/ip/iglisma.spice
 .include $ROOT/ip/int1.spice
+.include $ROOT/ip/int2.spice
 .include $ROOT/bench/lib/modulator.spice
 
-* hold -0.75 V for 60 cycles, then ramp to +0.75 V over 420 cycles
+* hold -0.75 V for 20 cycles, then ramp to +0.75 V over 420 cycles
 * The ramp runs past +-0.6 V by half a sinc2 window, so that the decoded values
 * judged within +-0.6 V have whole windows on the ramp.
-.param tstart={tclk+60*period} tend={tclk+480*period}
+.param tstart={tclk+20*period} tend={tclk+440*period}
 vinp inp_src in_cm pwl(0 0 {tramp} -0.375 {tstart} -0.375 {tend} 0.375)
 vinn inn_src in_cm pwl(0 0 {tramp} 0.375 {tstart} 0.375 {tend} -0.375)
 

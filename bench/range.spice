@@ -44,8 +44,11 @@ bcmc2 cmc2 0 v = v(vbn) + 10 * ((v(outp2) + v(outn2)) / 2 - 1.5)
 .control
 set num_threads=1
 
+* Start each operating point with gmin stepping, where the plain iteration from zero fails. The
+* noise and AC analyses find their own operating points, so none is run apart.
+option noopiter
+
 * OTA1's input noise at the held operating point, at 100 kHz inside the band
-op
 noise v(outp1, outn1) vin1_p dec 1 100k 100k
 setplot noise1
 let density = mean(inoise_spectrum) * 1e9
@@ -66,7 +69,6 @@ foreach direction 1 -1
     let half = -half
     alter vt1_n dc = $&half
     alter vt2_n dc = $&half
-    op
     ac lin 1 100 100
     let gain1 = db((v(outp1) - v(outn1)) / (v(inp1) - v(inn1)))
     let gain2 = db((v(outp2) - v(outn2)) / (v(inp2) - v(inn2)))

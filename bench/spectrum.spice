@@ -1,6 +1,7 @@
 * Iglisma output spectrum at tt
 .include $ROOT/ip/iglisma.spice
 .include $ROOT/ip/int1.spice
+.include $ROOT/ip/int2.spice
 .include $ROOT/bench/lib/modulator.spice
 
 * -6 dBFS (0.426 V peak differential) at bin 11 of 4096, 53.71 kHz

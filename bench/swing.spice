@@ -1,14 +1,15 @@
 * Iglisma swing bench
 .include $ROOT/ip/iglisma.spice
 .include $ROOT/ip/int1.spice
+.include $ROOT/ip/int2.spice
 .include $ROOT/bench/lib/modulator.spice
 
-* 0.6 V peak differential at 250 kHz
+* 0.6 V peak differential at 250 kHz, four signal periods of 80 cycles after 20 start-up cycles
 vinp inp_src in_cm sin(0 0.3 250k {tclk})
 vinn inn_src in_cm sin(0 -0.3 250k {tclk})
 
 .save v(clk) v(clko) v(dout) v(inp) v(inn) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
-.tran 0.2n {tclk+422*period} 0 1n uic
+.tran 0.2n {tclk+342*period} 0 1n uic
 
 .control
 run

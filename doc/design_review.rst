@@ -4,9 +4,12 @@ Design review
 The plan was read by reviewers who had no part in it. Each finding below has
 its failing case, the fix that the design carries, and the test or run that
 covers it. A finding marked *to come* has its test in a part that is not built
-yet, and the part stands in ``signoff/pending``. Findings R2 come from a second
-reading of the plan, and findings R3 from a review of the first whole sign-off
-run of the schematic.
+yet. Findings R2 come from a second reading of the plan, findings R3 from a
+review of the first whole sign-off run of the schematic, findings CR from a
+review of the plan beyond the specification (cascade mode, CI cost, drawn
+core) and findings R4 from a review of the signed-off specification. The
+cascade mode is the project's own later work, so its findings wait for it and
+not in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -195,3 +198,108 @@ run of the schematic.
      - ``doc/runs/dr9-reltol.md``: 76.528 dB at 1e-6 against 76.557 dB,
        tt, schematic
      - covered
+   * - R4-1
+     - moderate
+     - The transistors' gain error reads +0.30% at tt and +0.67% at ff_hot,
+       the model's -0.01% at every corner, so the model misses what sets it.
+     - A fit of x1 on a DC record finds the cause: after each phase 2, x1
+       moves back against the DAC's step by 0.7 mV (tt) to 1.4 mV (ff_hot).
+       The int1 testbench measures it as kick_mv, and the model adds it to
+       x1 at the start of every phase 1.
+     - ``doc/runs/gain-error.md``; the int1 testbench's kick_mv and the
+       model's gain_error_pct at every corner; model tests of the kick's gain
+       error and of transfer fractions that do not see it.
+     - covered
+   * - R4-2
+     - serious
+     - CI costs about 30,000 s of simulator time and 75 to 85 minutes on 8
+       cores, so a 2-core machine cannot land a change.
+     - The integrator and offset testbenches run each analysis once from an
+       operating point; the whole-modulator records start measuring after 20
+       cycles and run at reltol 2e-3, checked against reltol 1e-5 on a DC
+       record.
+     - ``doc/runs/ci-time.md``: the run-time table of a whole CI run before
+       and after, with the sum against the 10,000 s budget.
+     - not met: the whole-modulator records alone need more than the budget
+       (``doc/runs/ci-time.md``), listed in ``signoff/pending``
+   * - R4-3
+     - moderate
+     - On a fresh machine ``make run`` and ``make test`` assume the Python
+       packages are installed; only ``.ci/run`` installs them.
+     - Every make target that runs Python depends on ``build/.deps``, which
+       installs ``requirements.txt`` quietly once for each change of the list.
+     - ``make run`` and ``make test`` in a clean clone; ``.ci/run`` calls
+       ``make test``.
+     - covered
+   * - R4-4
+     - moderate
+     - The model runs OTA2 with an ideal slew rate and switch time constant.
+     - The int2 testbench is to give both, and the model to use them, before
+       stage 2 copies OTA2.
+     - int2 testbench slew and rc figures, the model's parameters.
+     - to come, with the cascade's second stage
+   * - R4-5
+     - serious
+     - The whole-modulator records sat at their 45-minute time-out, and a
+       clean-clone run beside two more simulator runs ended SIGNOFF ERROR.
+     - Each record is made cheaper (shorter start-up, reltol 2e-3, a clock
+       that starts 0.4 us sooner); no time-out is raised.
+     - The run times of the final CI run in ``doc/runs/ci-time.md``, each
+       against a third of its time-out.
+     - partly met: the swing record still needs more than a third of its
+       time-out under full load (``doc/runs/ci-time.md``)
+   * - R4-6
+     - serious
+     - ``make run`` ran a 422-cycle extracted record that did not finish
+       inside its time-out on a busy machine, so a newcomer saw nothing.
+     - ``make run`` simulates one signal period after 20 start-up cycles
+       (``bench/sine.spice`` through ``bench/run.toml``) and plots it.
+     - ``make run`` in a clean clone, timed in the README.
+     - covered
+   * - CR1
+     - serious
+     - A sinc3's 500 kHz words alias the cascade's fourth-order noise into
+       the band (66.8 dB in words against 96.3 dB in the bitstream).
+     - A sinc4 in cascade mode with registers widened, and a row on the SNDR
+       of the words.
+     - The cascade's word-SNDR row and a self-checking decimator testbench in
+       cascade mode.
+     - to come with the cascade mode
+   * - CR2
+     - serious
+     - MODE swings to VDD and is asynchronous to CLKO, so it would drive the
+       decimator's 1.2 V cells and its select could go metastable.
+     - MODE through a fourth level shifter and two flip-flops on CLKO's
+       falling edge; the reset test includes MODE.
+     - The level-shifter testbench with the MODE copy at every corner, the
+       reset test and the flow's timing.
+     - to come with the cascade mode
+   * - CR3
+     - serious
+     - With g = 1/4 stage 2's input peaks above its full scale and x3 and x4
+       reach 1.3 to 1.5 V over a long run, which a four-period transistor
+       record does not show.
+     - g = 1/8, a3 = 0.2, c4 = 0.6, a4 = 0.24; x3 and x4 as a long-run model
+       figure with the comparator's measured offset and hysteresis.
+     - The model's long-run x3 and x4 row and stage 2's transistor swing at
+       every corner.
+     - to come with the cascade mode
+   * - CR4
+     - serious
+     - Three flagged words after a MODE change leave no time for the
+       synchronizer, the combiner and stage 2's wake-up.
+     - Flag ceil((span - 1 + L) / 40) words with L from stage 2's wake-up
+       measured on transistors; the mode bench puts the edge one cycle
+       before a word boundary.
+     - A mode-change testbench on the model and the RTL, and stage 2's
+       wake-up time on transistors.
+     - to come with the cascade mode
+   * - CR5
+     - serious
+     - The model alone would use about half of the CI budget, doubled by a
+       fault that reruns it at every corner.
+     - Budgets from timed runs; the fault on a short testbench (``transfer``)
+       and the sweep on one that carries none (``model``); the single-loop
+       figures from the cascade's v1 stream where stage 1 is the same.
+     - ``doc/runs/ci-time.md``'s table of each testbench's and fault's time.
+     - covered for the single loop; the cascade's part to come

@@ -21,7 +21,7 @@ SOURCES = (ROOT / "model" / "iglisma.sv", ROOT / "model" / "tb_iglisma.sv")
 
 KEYS = ("a1", "c2", "a2", "vref", "gain1_db", "gain2_db", "pole1_mhz", "pole2_mhz",
         "slew1_v_per_us", "slew2_v_per_us", "rc1_mhz", "rc2_mhz", "offset1_mv",
-        "limit1_v", "limit2_v", "temp_c", "ota1_noise_nv", "seed")
+        "kick1_mv", "limit1_v", "limit2_v", "temp_c", "ota1_noise_nv", "seed")
 
 # None stands for an ideal figure: infinite gain, pole, slew rate, switch conductance and
 # output range, and no kT/C or OTA noise
@@ -33,7 +33,7 @@ IDEAL = {
     "a1": 1 / 3, "c2": 0.4, "a2": 0.4 / 1.5, "vref": 0.85,
     "gain1_db": None, "gain2_db": None, "pole1_mhz": None, "pole2_mhz": None,
     "slew1_v_per_us": None, "slew2_v_per_us": None, "rc1_mhz": None, "rc2_mhz": None,
-    "offset1_mv": 0.0, "limit1_v": None, "limit2_v": None, "temp_c": None,
+    "offset1_mv": 0.0, "kick1_mv": 0.0, "limit1_v": None, "limit2_v": None, "temp_c": None,
     "ota1_noise_nv": None, "seed": 1,
 }
 
@@ -119,7 +119,8 @@ def check_params(params):
         if not math.isfinite(value):
             raise ModelError(f"parameter {key} = {value!r} is not a finite number")
     for key in KEYS:
-        if key in ("offset1_mv", "temp_c", "seed", "ota1_noise_nv") or params[key] is None:
+        signed = ("offset1_mv", "kick1_mv", "temp_c", "seed", "ota1_noise_nv")
+        if key in signed or params[key] is None:
             continue
         if params[key] <= 0:
             raise ModelError(f"parameter {key} = {params[key]} must be positive")

@@ -34,7 +34,8 @@ def loop_filter(env):
 
     caps = ratios.from_netlist(env)
     int1 = blocks.simulate(blocks.ROOT / "bench/int1.spice", "int1",
-                           ["gain_db", "pole_mhz", "slew_v_per_us", "rc_mhz", *TRANSFERS], env)
+                           ["gain_db", "pole_mhz", "slew_v_per_us", "rc_mhz", "kick_mv", *TRANSFERS],
+                           env)
     span = blocks.simulate(blocks.ROOT / "bench/range.spice", "range",
                            ["limit1_v", "limit2_v", "ota1_noise_nv"], env)
     params = dict(model.IDEAL)
@@ -42,6 +43,7 @@ def loop_filter(env):
         "a1": caps["a1"], "c2": caps["c2"], "a2": caps["a2"],
         "gain1_db": int1["gain_db"], "pole1_mhz": int1["pole_mhz"],
         "slew1_v_per_us": int1["slew_v_per_us"], "rc1_mhz": int1["rc_mhz"],
+        "kick1_mv": int1["kick_mv"],
         "limit1_v": span["limit1_v"], "limit2_v": span["limit2_v"],
         "ota1_noise_nv": span["ota1_noise_nv"], "temp_c": float(env["SIGNOFF_TEMP"]),
     })

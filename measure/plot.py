@@ -71,7 +71,7 @@ def close_cycles(run, out):
     return save(figure, out / "swing_cycles.png")
 
 
-def ramp_error(run, out, skip=60):
+def ramp_error(run, out, skip=20):
     """Deviation of the sinc2-decoded ramp from its best-fit line."""
     time, wave = read_wrdata(run / "ramp.txt", ["clko", "dout", "inp", "inn"])
     instants, bits = decisions(time, wave["clko"], wave["dout"])

@@ -28,7 +28,8 @@ def limits(config_paths):
             if spec.get("statistic"):
                 bound.append(f"({spec['statistic']}, {spec.get('samples', '')} samples)")
             rows[spec["name"]] = {"figure": spec["figure"], "bound": " ".join(bound),
-                                  "unit": spec.get("unit", ""), "stretch": spec.get("stretch", False)}
+                                  "unit": spec.get("unit", ""), "stretch": spec.get("stretch", False),
+                                  "min": spec.get("min"), "max": spec.get("max")}
     return rows
 
 

@@ -31,13 +31,14 @@ module iglisma;
   real slew_v_per_us [1:2];
   real rc_mhz [1:2];
   real limit_v [1:2];
-  real vref, offset1_mv, temp_c, ota1_noise_nv;
+  real vref, offset1_mv, kick1_mv, temp_c, ota1_noise_nv;
   integer seed, table_seed;
 
   // capacitor ratios a1, c2, a2, and constants of the run
   real ratio [1:3];
   real reference [0:0];
   real offset [1:1];
+  real kick [1:1];
   real leak [1:2];
   real gain [1:2];
   real push [1:2];
@@ -99,6 +100,7 @@ module iglisma;
     limit_v[1] = figure("limit1_v");
     limit_v[2] = figure("limit2_v");
     offset1_mv = figure("offset1_mv");
+    kick1_mv = figure("kick1_mv");
     temp_c = figure("temp_c");
     ota1_noise_nv = figure("ota1_noise_nv");
     if (!$value$plusargs("noise=%d", noise_on)) $fatal(1, "iglisma: plusarg +noise missing");
@@ -107,6 +109,7 @@ module iglisma;
     table_seed = seed;
     reference[0] = vref;
     offset[1] = offset1_mv * 1.0e-3;
+    kick[1] = kick1_mv * 1.0e-3 / vref;
 
     // settling over the window, slewing first while the error is large
     // From an error e the OTA slews at s until e is down to s tau, then decays with tau. The
@@ -182,7 +185,9 @@ module iglisma;
   // one clock cycle: decide, then both phases
   task cycle(input real u);
 
-    // phase 1: Cs1 charges from the last DAC level toward the input, Cs2 toward x1
+    // phase 1: the opening DAC switches give back part of the last step, Cs1 charges from the
+    // last DAC level toward the input, and Cs2 toward x1
+    x[1] = x[1] + kick[1] * dac[0];
     sample[1] = residue[1] * dac[0] + keep[1] * u;
     sample[2] = keep[2] * x[1];
 

@@ -17,7 +17,7 @@ TYPICAL = {
     "a1": 0.9952 / 3, "c2": 0.4, "a2": 0.4 / 1.5, "vref": 0.85,
     "gain1_db": 76.56, "gain2_db": 55.0, "pole1_mhz": 166.7, "pole2_mhz": 110.0,
     "slew1_v_per_us": 200.6, "slew2_v_per_us": None, "rc1_mhz": 979.1, "rc2_mhz": None,
-    "offset1_mv": 1.0, "limit1_v": 1.3, "limit2_v": 1.3, "temp_c": 27.0,
+    "offset1_mv": 1.0, "kick1_mv": 0.7, "limit1_v": 1.3, "limit2_v": 1.3, "temp_c": 27.0,
     "ota1_noise_nv": 10.0, "seed": 1,
 }
 
@@ -154,6 +154,24 @@ def test_ideal_gain_error_is_small():
     error = model.gain_error_pct(runs, model.IDEAL["vref"])
     print(f"{error:.4f} %")
     assert abs(error) < 0.05
+
+
+@pytest.mark.parametrize("kick_mv", [1.4, -1.4])
+def test_phase_1_kick_sets_the_gain_error(kick_mv):
+    # a kick k against the DAC's step a1 Vref shrinks the reference by k / (a1 Vref)
+    kicked = dict(model.IDEAL, kick1_mv=kick_mv)
+    runs = model.run_jobs(kicked, model.gain_error_jobs(model.scaled(kicked, 1.0)), noise=False)
+    error = model.gain_error_pct(runs, kicked["vref"])
+    expected = 100 * kick_mv * 1e-3 / (kicked["a1"] * kicked["vref"])
+    print(f"{error:.4f} % for {kick_mv} mV, {expected:.4f} % expected")
+    assert error == pytest.approx(expected, abs=0.05)
+
+
+def test_phase_1_kick_leaves_the_transfer_fractions():
+    # each pair of opposite steps has the same v before it, as in the int1 testbench
+    plain = model.transfer_fractions(dict(TYPICAL, kick1_mv=0.0))
+    kicked = model.transfer_fractions(dict(TYPICAL, kick1_mv=1.4))
+    assert np.allclose(plain, kicked, atol=1e-9)
 
 
 def test_gain_error_takes_the_largest_magnitude_in_either_order():

@@ -73,3 +73,17 @@ def test_model_and_logic_rows_name_their_source(tmp_path):
                      "sndr,tt,59.8,dB,schematic\nbench,tt,0,,configured\n")
     assert "| sndr | model.sndr_db | >= 60 | 59.8 |  |  |  | dB | model, with block figures from schematic |" in text
     assert "| RTL in Icarus |" in text
+
+
+def test_before_and_after_flags_a_move_past_a_tenth_of_the_margin(tmp_path):
+    from measure.compare import table as comparison
+    config = tmp_path / "limits.toml"
+    config.write_text('[[spec]]\nname = "pm"\nfigure = "int1.pm_deg"\nmin = 45\nunit = "deg"\n')
+    before = tmp_path / "before.csv"
+    before.write_text("row,where,value,unit,netlist\npm,tt,92,deg,schematic\npm,ss_hot,60,deg,schematic\n")
+    after = tmp_path / "after.csv"
+    after.write_text("row,where,value,unit,netlist\npm,tt,96,deg,schematic\npm,ss_hot,62,deg,schematic\n")
+    text = comparison(before, after, [config], ["pm"], "run a", "run b", labels=("Before", "After"))
+    assert "| pm | int1.pm_deg | >= 45 | tt | 92 | 96 | +4.3 % | deg |" in text
+    assert "| ss_hot | 60 | 62 | +3.3 % (over a tenth of the margin) | deg |" in text
+    assert "Moved by more than a tenth of the margin: pm at ss_hot." in text

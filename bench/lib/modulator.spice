@@ -4,13 +4,14 @@
 * and bias ramps up together from zero, and the transient runs with uic, so the
 * circuit starts with every capacitor uncharged.
 
-* Runs use ngspice's default trapezoidal integration at reltol 1e-3. On 30 cycles at
-* tt it sampled x1 and x2 within 0.1 mV of gear at 1e-4, in a third of the time.
+* Integrate with ngspice's default trapezoidal method at reltol 2e-3. On a DC record at
+* ff_hot the first integrator's fitted terms lie within 0.02 % of gain and 0.05 mV of kick of
+* the same record at reltol 1e-5, for three quarters of the Newton iterations of reltol 1e-3.
 * Shunt every node to ground through 1 TOhm. Without it the DC gain run at ss_cold on the
 * extracted int1 stopped on a too-small time step during the supply ramp. Gear integration
 * also got through, but did not finish a run in 30 minutes.
-.options rshunt=1e12
-.param tramp=0.5u tclk=1u period=50n
+.options rshunt=1e12 reltol=2e-3
+.param tramp=0.5u tclk=0.6u period=50n
 .param vcm=1.5 vrefp=1.925 vrefn=1.075
 
 * supplies

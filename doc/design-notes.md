@@ -77,6 +77,32 @@ Figures are from schematic simulation unless a note says otherwise.
   transient.
 - The int1 testbench's first four cycles use DAC decisions + - + - at zero
   input, so the measured steps of cycles 4 to 11 start from x1 near zero.
+- The int1 testbench took 8 to 11 minutes a corner with int1 extracted. It
+  simulated two extracted copies of int1 (one for the transient figures, one
+  for the loop-gain probes) with an int2 load each, two transients at reltol
+  1e-4, and 13 operating points that each spent their 500 Newton iterations
+  from zero before gmin stepping found them. It now simulates one copy, built
+  from the two cells with the probes, in one transient at reltol 1e-3 that
+  holds phase 2 and then phase 1, and starts each operating point with gmin
+  stepping (`option noopiter`). It takes about 100 s. The int2 testbench
+  changed the same way.
+- That change raised OTA1's common-mode margins from 92.0 to 99.8 deg in
+  phase 2 and from 97.0 to 106.3 deg in phase 1 at tt, and moved OTA2's by
+  -1.9 and +3.3 deg. The second copy and its int2 load hung on the same bias
+  lines, whose loading enters the common-mode loop. With an idle copy of int1
+  and int2 added back on the bias, the new testbench reads 92.01 and
+  97.06 deg, the old figures. The modulator has one int1 and one int2 on the
+  bias, as the testbench now has (`doc/runs/ci-time.md`).
+- The offset testbench ramped the supply from zero and ran 2 us with gear
+  integration, 100 to 200 s a sample. It now starts from an operating point
+  with CMC tied through 1 GOhm to the output common mode, so the differential
+  loop already holds the offset, and runs six clock periods for the CMFB to
+  trim the common mode, about 15 s a sample. On five mismatch samples at tt
+  the offsets agree with the old testbench within 0.5 uV.
+- The output-range testbench's operating points fail gmin stepping at tt and
+  ff_hot and fall back to source stepping. Nodesets for the OTAs' inner nodes
+  did not change that. Starting each one with gmin stepping saves about a
+  tenth.
 
 ## Clock generator
 
@@ -152,6 +178,30 @@ Figures are from schematic simulation unless a note says otherwise.
   record is cut to 310 cycles (about 115 decisions a level) and each
   whole-modulator run is allowed 45 minutes. The ideal loop decodes within
   0.15% with that record for offsets up to 20 mV.
+
+- The transistors' gain error read +0.30% at tt and +0.67% at ff_hot, the
+  model's -0.01%. A fit of the first integrator's difference equation to x1 of
+  a DC record at ff_hot (`python3 -m measure.coefficients`) shows the input
+  and the DAC with the same coefficient within 0.05%, and one more term: in
+  the phase 1 after each phase 2, x1 moves back against the DAC's last step
+  by 1.45 mV (about 0.5% of a1 Vref), whatever the input. Since it follows v,
+  it shrinks the effective reference, and the gain error is +0.49% from it
+  alone. The same record with the references or the input driven through
+  1 mOhm, with int1 from its schematic, and at reltol 1e-5 gives the same
+  term, so it is a circuit effect of the switching at the end of phase 2, not
+  of the bench or the simulator. The int1 testbench now measures it as
+  kick_mv (0.7 mV at tt, 1.4 mV at ff_hot), and the model carries it
+  (`doc/runs/gain-error.md`).
+- With the extracted int1 a whole-modulator cycle costs about 1000 Newton
+  iterations of 440 transistors, 3.5 s on this machine with nothing else
+  running. Looser settings were fitted on the same DC record against reltol
+  1e-5: reltol 2e-3 keeps the integrator's terms within 0.02% of gain and
+  0.05 mV of kick for three quarters of the iterations, while trtol of 10 to
+  20, a 2.5 ns maximum step, chgtol 1e-13 or xmu below 0.5 moved the gain by
+  0.06% to 0.14% or the kick by up to 0.6 mV. KLU, bypass and newtrunc saved
+  nothing, because the device evaluations take 85% of the time. The records
+  now run at reltol 2e-3 and start their measurements 20 cycles after the
+  clock, where the integrators' common mode has settled within 1 mV.
 
 ## Loop model
 

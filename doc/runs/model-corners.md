@@ -31,7 +31,7 @@ on the model.
 | agreement.int1_peak_err_pct | 1.4797 | 0.81117 | 0.30031 | 1.2659 |
 
 Every model and agreement row is met at every corner except model_sndr, which
-is met at ss_cold only (`doc/runs/model-sndr.md`). The block parameters that
+is met at ss_cold only (`doc/runs/model-sndr-attempt-1.md`). The block parameters that
 the model used at each corner are printed in the testbench's log, each line
 naming its corner. The output ranges came out at 1.8, 1.5, 1.4 and 1.8 V
 differential for OTA1 (tt, ss_cold, ss_hot, ff_hot), so the unity-coefficient
