@@ -14,7 +14,7 @@ DEPS := build/.deps
 # convert one period of a -3 dBFS sine on transistors at tt and plot the decoded output
 run: gds $(DEPS)
 	signoff sim bench/run.toml sine --corner tt --out build/run/sim
-	$(PYTHON) -m measure.plot sine build/run/sim/spec/sine/tt --out build/run
+	$(PYTHON) -m measure.plot sine build/run/sim/spec/sine/tt --out build/run --close-from 60
 
 # what CI runs
 test: deps pytest gds signoff

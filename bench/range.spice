@@ -44,9 +44,8 @@ bcmc2 cmc2 0 v = v(vbn) + 10 * ((v(outp2) + v(outn2)) / 2 - 1.5)
 .control
 set num_threads=1
 
-* Start each operating point with gmin stepping, where the plain iteration from zero fails. The
-* noise and AC analyses find their own operating points, so none is run apart.
-option noopiter
+* The noise and AC analyses find their own operating points, so none is run apart. Note that
+* noopiter must stay off here: at ss_cold some targets converge only by the plain iteration.
 
 * OTA1's input noise at the held operating point, at 100 kHz inside the band
 noise v(outp1, outn1) vin1_p dec 1 100k 100k

@@ -242,8 +242,8 @@ not in ``signoff/pending``.
      - serious
      - The whole-modulator records sat at their 45-minute time-out, and a
        clean-clone run beside two more simulator runs ended SIGNOFF ERROR.
-     - Each record is made cheaper (shorter start-up, reltol 2e-3, a clock
-       that starts 0.4 us sooner); no time-out is raised.
+     - Each record is made cheaper (a 20-cycle start-up, reltol 2e-3); no
+       time-out is raised.
      - The run times of the final CI run in ``doc/runs/ci-time.md``, each
        against a third of its time-out.
      - partly met: the swing record still needs more than a third of its

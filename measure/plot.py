@@ -47,11 +47,11 @@ def converted_sine(run, out):
     return save(figure, out / "converted_sine.png")
 
 
-def close_cycles(run, out):
-    """x1, x2 and DOUT of the swing bench over a few clock cycles."""
+def close_cycles(run, out, first=CLOSE_START):
+    """x1, x2 and DOUT of the swing bench over a few clock cycles from cycle first."""
     time, wave = read_wrdata(run / "swing.txt", SWING_NAMES)
     rising, _ = clock_edges(time, wave["clk"])
-    edges = window(rising, CLOSE_START, CLOSE_CYCLES + 1, "clock cycles")
+    edges = window(rising, first, CLOSE_CYCLES + 1, "clock cycles")
     start, stop = edges[0], edges[-1]
     shown = (time >= start) & (time <= stop)
     t = (time[shown] - start) * 1e9
@@ -65,7 +65,7 @@ def close_cycles(run, out):
     bottom.plot(t, wave["dout"][shown], label="DOUT", linewidth=0.8, color="0.2")
     bottom.plot(t, wave["clko"][shown], label="CLKO", linewidth=0.6, color="0.6")
     bottom.set_ylabel("VDDD side (V)")
-    bottom.set_xlabel(f"time from clock cycle {CLOSE_START} (ns)")
+    bottom.set_xlabel(f"time from clock cycle {first} (ns)")
     bottom.legend(loc="upper right", fontsize="small")
     figure.tight_layout()
     return save(figure, out / "swing_cycles.png")
@@ -154,13 +154,15 @@ def main(argv=None):
     parser.add_argument("kind", choices=["sine", "ramp", "model"])
     parser.add_argument("run", help="run folder of the swing, ramp or model bench")
     parser.add_argument("--out", default="build/run", help="folder for the plot")
+    parser.add_argument("--close-from", type=int, default=CLOSE_START,
+                        help="sine: first clock cycle of the close view")
     options = parser.parse_args(argv)
 
     run, out = Path(options.run), Path(options.out)
     print(f"plotting the {options.kind} record in {run}")
     if options.kind == "sine":
         converted_sine(run, out)
-        close_cycles(run, out)
+        close_cycles(run, out, options.close_from)
     elif options.kind == "ramp":
         ramp_error(run, out)
     else:

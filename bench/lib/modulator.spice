@@ -11,7 +11,7 @@
 * extracted int1 stopped on a too-small time step during the supply ramp. Gear integration
 * also got through, but did not finish a run in 30 minutes.
 .options rshunt=1e12 reltol=2e-3
-.param tramp=0.5u tclk=0.6u period=50n
+.param tramp=0.5u tclk=1u period=50n
 .param vcm=1.5 vrefp=1.925 vrefn=1.075
 
 * supplies

@@ -183,7 +183,12 @@ switch time constant from the int1 and int2 testbenches, OTA1's systematic
 offset, the OTAs' output ranges and OTA1's noise from a DC servo, and a1, c2
 and a2 from the netlist, with the kit's cmim value at the corner. OTA1's noise
 is an estimate from a noise analysis at the held operating point, because
-ngspice has no periodic noise analysis. The `transfer` testbench compares the
+ngspice has no periodic noise analysis. The int1 testbench also gives the
+phase 1 kick: after each phase 2, x1 moves back against the DAC's step by
+0.7 mV at tt and 1.4 mV at ff_hot, whatever the input. The model adds it to x1
+at the start of every phase 1. It takes 0.25% (tt) to 0.5% (ff_hot) off the
+effective reference, and it is what sets the modulator's gain error
+(`doc/runs/gain-error.md`). The `transfer` testbench compares the
 model's transferred charge fractions with the int1 testbench's at four step
 sizes, and the `agreement` testbench checks the model against transistors by
 replaying the transistors' own DOUT into the model's integrators over one

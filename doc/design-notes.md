@@ -99,10 +99,12 @@ Figures are from schematic simulation unless a note says otherwise.
   loop already holds the offset, and runs six clock periods for the CMFB to
   trim the common mode, about 15 s a sample. On five mismatch samples at tt
   the offsets agree with the old testbench within 0.5 uV.
-- The output-range testbench's operating points fail gmin stepping at tt and
-  ff_hot and fall back to source stepping. Nodesets for the OTAs' inner nodes
-  did not change that. Starting each one with gmin stepping saves about a
-  tenth.
+- The output-range testbench ran an operating point before each AC analysis,
+  which finds its own, so every step paid for two. Without the spare one it
+  takes about half as long (54 s in place of 108 s at ss_cold). Starting each
+  operating point with gmin stepping, as the integrator testbenches do, made
+  some targets at ss_cold fail every method in a CI run, because there only
+  the plain iteration from zero converges, so the range testbench keeps it.
 
 ## Clock generator
 
@@ -202,6 +204,10 @@ Figures are from schematic simulation unless a note says otherwise.
   nothing, because the device evaluations take 85% of the time. The records
   now run at reltol 2e-3 and start their measurements 20 cycles after the
   clock, where the integrators' common mode has settled within 1 mV.
+- Started 0.1 us after the supply ramp in place of 0.5 us, the swing record
+  at ss_cold and reltol 2e-3 stopped on a too-small time step at VDD in its
+  third clock cycle. Each change alone ran through, so the clock starts at
+  1 us again.
 
 ## Loop model
 
