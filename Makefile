@@ -26,9 +26,11 @@ $(DEPS): requirements.txt
 	mkdir -p build
 	touch $@
 
-# draw int1's two cells with the kit's PCells
+# draw int1's two cells with the kit's PCells, and extract each with its fingers merged
 gds:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE) ip/layout/int1.py
+	$(PYTHON_EXE) ip/layout/extract.py build/gds/int1_ota.gds ip/int1.spice build/pex
+	$(PYTHON_EXE) ip/layout/extract.py build/gds/int1_sc.gds ip/int1.spice build/pex
 
 pytest: $(DEPS)
 	$(PYTHON) -m pytest -q tests

@@ -56,12 +56,15 @@ set ota1_noise_nv = "$&density"
 * Counters must live in the const plot, so that every later op plot sees them.
 setplot const
 
-* step the target out from zero in both directions, 100 mV at a time
+* Step the target out from zero in both directions, 300 mV at a time until each OTA's gain
+* has fallen, then 100 mV at a time over the last coarse step. Each step is an operating point.
 foreach direction 1 -1
   set found1 = -1
   set found2 = -1
+  set coarse1 = -1
+  set coarse2 = -1
   let k = 0
-  while k le 35
+  while k le 36
     let half = $direction * 0.05 * k
     alter vt1_p dc = $&half
     alter vt2_p dc = $&half
@@ -71,35 +74,69 @@ foreach direction 1 -1
     ac lin 1 100 100
     let gain1 = db((v(outp1) - v(outn1)) / (v(inp1) - v(inn1)))
     let gain2 = db((v(outp2) - v(outn2)) / (v(inp2) - v(inn2)))
-    let reach = 0.1 * (k - 1)
     if k eq 0
       set zero1 = "$&gain1"
       set zero2 = "$&gain2"
     end
-    if $found1 lt 0
+    if $coarse1 lt 0
       if gain1 lt $zero1 - 20
-        set found1 = "$&reach"
+        set coarse1 = "$&k"
       end
     end
-    if $found2 lt 0
+    if $coarse2 lt 0
       if gain2 lt $zero2 - 20
-        set found2 = "$&reach"
+        set coarse2 = "$&k"
       end
     end
-    let k = k + 1
-    if $found1 ge 0
-      if $found2 ge 0
+    let k = k + 3
+    if $coarse1 ge 0
+      if $coarse2 ge 0
         break
       end
     end
   end
-  if $found1 lt 0
-    echo "range: OTA1 kept its gain out to 3.5 V"
-    set found1 = 3.5
-  end
-  if $found2 lt 0
-    echo "range: OTA2 kept its gain out to 3.5 V"
-    set found2 = 3.5
+
+  * the first 100 mV step with the gain fallen, within the coarse step that found it
+  foreach ota 1 2
+    if $ota eq 1
+      set coarse = $coarse1
+    else
+      set coarse = $coarse2
+    end
+    if $coarse lt 0
+      echo "range: OTA$ota kept its gain out to 3.5 V"
+      set found = 3.5
+    else
+      set found = -1
+      let k = $coarse - 2
+      while k lt $coarse
+        let half = $direction * 0.05 * k
+        alter vt1_p dc = $&half
+        alter vt2_p dc = $&half
+        let half = -half
+        alter vt1_n dc = $&half
+        alter vt2_n dc = $&half
+        ac lin 1 100 100
+        if $ota eq 1
+          let gain = db((v(outp1) - v(outn1)) / (v(inp1) - v(inn1)))
+          let zero = $zero1
+        else
+          let gain = db((v(outp2) - v(outn2)) / (v(inp2) - v(inn2)))
+          let zero = $zero2
+        end
+        if gain lt zero - 20
+          break
+        end
+        let k = k + 1
+      end
+      let reach = 0.1 * (k - 1)
+      set found = "$&reach"
+    end
+    if $ota eq 1
+      set found1 = $found
+    else
+      set found2 = $found
+    end
   end
   if $direction eq 1
     set up1 = $found1

@@ -99,12 +99,6 @@ XMq_tp tb t VDD VDD sg13_hv_pmos w=7.5u l=0.4u ; balanced rise and fall
 XMq_cn cb c VSS VSS sg13_hv_nmos w=3u l=0.45u ; fan-out of about three into the driver
 XMq_cp cb c VDD VDD sg13_hv_pmos w=7.5u l=0.4u ; balanced rise and fall
 
-* align the two sides
-XMk_tn cb tb VSS VSS sg13_hv_nmos w=0.5u l=0.45u ; a sixth of the pre-driver, pulls the late edge in
-XMk_tp cb tb VDD VDD sg13_hv_pmos w=1.2u l=0.4u ; a sixth of the pre-driver, pulls the late edge in
-XMk_cn tb cb VSS VSS sg13_hv_nmos w=0.5u l=0.45u ; a sixth of the pre-driver, pulls the late edge in
-XMk_cp tb cb VDD VDD sg13_hv_pmos w=1.2u l=0.4u ; a sixth of the pre-driver, pulls the late edge in
-
 * drive the loads
 XMd_tn OUT tb VSS VSS sg13_hv_nmos w=8u l=0.45u ; 0.7 ns fall into 0.53 pF at ss_hot, margin for the real gates
 XMd_tp OUT tb VDD VDD sg13_hv_pmos w=20u l=0.4u ; 0.7 ns rise into 0.53 pF at ss_hot, margin for the real gates

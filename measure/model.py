@@ -1,6 +1,7 @@
-"""Runs of the SystemVerilog loop model in Icarus, and the model bench's figures."""
+"""Runs of the SystemVerilog loop model in Verilator or Icarus, and the model bench's figures."""
 
 import argparse
+import atexit
 import json
 import math
 import shutil
@@ -38,6 +39,10 @@ IDEAL = {
 }
 
 UNITY = (1.0, 1.0, 2.0)
+
+# The simulator that runs the model: Verilator compiles it to a program that runs about 15
+# times faster than Icarus, with the same bits (tests/test_model.py runs both).
+ENGINE = "verilator"
 MISMATCH = 0.03
 SWING_VOLTS = 0.6
 SWING_BIN, SWING_LENGTH = 1, 80
@@ -162,8 +167,35 @@ def plusargs(params, noise):
     return args
 
 
-def compile_model(work):
-    """Compile the model and its testbench into work."""
+# programs compiled by this process, one for each simulator, removed when it ends
+_PROGRAMS = {}
+
+
+def model_program(engine=None):
+    """The command that runs the model, compiled once for each simulator and process."""
+    engine = engine or ENGINE
+    if engine not in _PROGRAMS:
+        folder = tempfile.mkdtemp(prefix="iglisma-model-")
+        atexit.register(shutil.rmtree, folder, ignore_errors=True)
+        _PROGRAMS[engine] = compile_model(folder, engine)
+    return _PROGRAMS[engine]
+
+
+def compile_model(work, engine=None):
+    """Compile the model and its testbench into work; the command that runs it."""
+    engine = engine or ENGINE
+    if engine not in ("icarus", "verilator"):
+        raise ModelError(f"no simulator {engine}: icarus or verilator")
+    if engine == "verilator":
+        if shutil.which("verilator") is None:
+            raise ModelError("verilator not found on PATH")
+        build = Path(work) / "verilated"
+        command = ["verilator", "--binary", "-O2", "-j", "1", "-Wno-fatal", "--top-module",
+                   "tb_iglisma", "--Mdir", str(build), "-o", "iglisma", *map(str, SOURCES)]
+        result = subprocess.run(command, capture_output=True, text=True)
+        if result.returncode != 0:
+            raise ModelError(f"verilator failed:\n{(result.stdout + result.stderr)[-3000:]}")
+        return [str(build / "iglisma")]
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             raise ModelError(f"{tool} not found on PATH")
@@ -172,7 +204,7 @@ def compile_model(work):
     result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode != 0:
         raise ModelError(f"iverilog failed:\n{result.stdout}{result.stderr}")
-    return program
+    return ["vvp", "-n", str(program)]
 
 
 def write_column(path, values, form):
@@ -180,13 +212,13 @@ def write_column(path, values, form):
 
 
 def run_jobs(params, jobs, noise=True, work=None):
-    """Run jobs in one vvp process; a Run for each, in order."""
+    """Run jobs in one run of the model program; a Run for each, in order."""
     params = check_params(params)
     if not jobs:
         raise ModelError("no jobs to run")
     with tempfile.TemporaryDirectory(prefix="model-", dir=work) as scratch:
         scratch = Path(scratch)
-        program = compile_model(scratch)
+        program = model_program()
 
         # write the job list, a record rounded up to whole 32-bit words
         lines, records = [], []
@@ -224,10 +256,10 @@ def run_jobs(params, jobs, noise=True, work=None):
         (scratch / "jobs.txt").write_text("".join(lines))
 
         # run, the testbench finding its files in scratch
-        command = ["vvp", "-n", str(program), f"+dir={scratch}", *plusargs(params, noise)]
+        command = [*program, f"+dir={scratch}", *plusargs(params, noise)]
         result = subprocess.run(command, capture_output=True, text=True)
         if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:
-            raise ModelError(f"vvp failed with exit {result.returncode}:\n"
+            raise ModelError(f"the model failed with exit {result.returncode}:\n"
                              f"{(result.stdout + result.stderr)[-2000:]}")
         return read_runs(scratch, jobs, records)
 
@@ -317,7 +349,7 @@ def sweep_of(runs, amplitudes_dbfs, bins):
 
 def sndr_sweeps(params, cases, amplitudes_dbfs=sndr.AMPLITUDES_DBFS, bins=sndr.TONE_BINS,
                 noise=True, work=None):
-    """A Sweep for each named case of capacitor ratios, all in one vvp process."""
+    """A Sweep for each named case of capacitor ratios, all in one run of the model."""
     jobs = []
     for coefficients in cases.values():
         jobs += tone_jobs(coefficients, amplitudes_dbfs, bins, params["vref"])
@@ -483,7 +515,10 @@ def stream(params, cycles, amplitude_dbfs, bin, work=None):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Iglisma loop model in Icarus")
+    global ENGINE
+    parser = argparse.ArgumentParser(description="Iglisma loop model in Verilator or Icarus")
+    parser.add_argument("--engine", choices=("verilator", "icarus"), default=ENGINE,
+                        help="the simulator that runs the model (default %(default)s)")
     commands = parser.add_subparsers(dest="command", required=True)
     figures_parser = commands.add_parser("figures", help="the model bench's figures")
     figures_parser.add_argument("--params", required=True, help="JSON of the parameters")
@@ -499,6 +534,7 @@ def main(argv=None):
     ideal_parser.add_argument("--c2", required=True, type=float)
     ideal_parser.add_argument("--a2", required=True, type=float)
     args = parser.parse_args(argv)
+    ENGINE = args.engine
 
     started = time.monotonic()
     try:

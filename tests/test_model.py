@@ -317,16 +317,32 @@ def test_unreadable_parameter_file_fails(tmp_path):
     assert "cannot read parameters" in result.stderr
 
 
-def test_missing_simulator_fails(monkeypatch):
+@pytest.mark.parametrize("engine, tool", [("verilator", "verilator"), ("icarus", "iverilog")])
+def test_missing_simulator_fails(monkeypatch, engine, tool):
     monkeypatch.setenv("PATH", "/nonexistent")
-    with pytest.raises(model.ModelError, match="iverilog not found"):
+    monkeypatch.setattr(model, "_PROGRAMS", {})
+    monkeypatch.setattr(model, "ENGINE", engine)
+    with pytest.raises(model.ModelError, match=f"{tool} not found"):
         model.bits(model.IDEAL, tone=model.Tone(0.5, 163), record=64)
+
+
+def test_simulators_give_the_same_bits(monkeypatch):
+    # the model's noise tables and arithmetic must not depend on the simulator
+    params = dict(model.IDEAL, temp_c=27.0, ota1_noise_nv=11.0, gain1_db=70.0, gain2_db=65.0,
+                  pole1_mhz=150.0, pole2_mhz=100.0, slew1_v_per_us=150.0, rc1_mhz=900.0,
+                  offset1_mv=0.5, kick1_mv=0.7, limit1_v=1.8, limit2_v=1.8)
+    runs = {}
+    for engine in ("verilator", "icarus"):
+        monkeypatch.setattr(model, "ENGINE", engine)
+        runs[engine] = model.bits(params, tone=model.Tone(0.6, 163), settle=256, record=4096)
+    assert np.array_equal(runs["verilator"].bits, runs["icarus"].bits)
+    assert np.allclose(runs["verilator"].x1, runs["icarus"].x1, rtol=0, atol=1e-12)
 
 
 def test_failed_simulation_fails(monkeypatch):
     # a testbench that stops on its first job must not give runs
     monkeypatch.setattr(model, "plusargs", lambda params, noise: ["+noise=0"])
-    with pytest.raises(model.ModelError, match="vvp failed"):
+    with pytest.raises(model.ModelError, match="the model failed"):
         model.bits(model.IDEAL, tone=model.Tone(0.5, 163), record=64)
 
 

@@ -15,8 +15,14 @@
 .param vcm=1.5 vrefp=1.925 vrefn=1.075
 
 * supplies
+* VDD has 100 pF of decoupling with 1 Ohm in series, as a supply pin on the chip has.
+* Without it the overload record at ss_cold, with int1's fingers merged, stopped on a
+* too-small time step at VDD during the overload; with the capacitor alone the ramp record
+* at tt stopped the same way in its fifth cycle.
 vsup vdd_src 0 pwl(0 0 {tramp} {vdd})
 rsup vdd_src vdd 0.5
+cdec vdd vdec 100p
+resr vdec vss 1
 vsupd vddd_src 0 pwl(0 0 {tramp} {vddd})
 rsupd vddd_src vddd 0.5
 vgnd vss 0 0

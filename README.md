@@ -30,7 +30,7 @@ DC gain does not depend on a capacitor ratio.
 
 ## Results
 
-The table comes from one run of CI's script on a clean clone of commit bb9df6f on 2026-12-24
+The table comes from one run of CI's script on a clean clone of commit 8b2b6f3 on 2026-12-24
 (`HOME=$(mktemp -d) CI=true bash .ci/run`), which ended with `SIGNOFF OPEN` for
 `signoff/iglisma.toml` and `SIGNOFF PASS` for `signoff/int1.toml`. The first integrator's
 two cells, int1_ota and int1_sc, are simulated from their extracted layout (capacitance
@@ -41,45 +41,45 @@ whose parameters came from block testbenches on those netlists at the same corne
 decimator rows from the RTL and its routed netlist. `make results` writes the table from the
 last sign-off run's `build/signoff/iglisma/spec/values.csv`. The offset row shows
 mean - 3 sigma and mean + 3 sigma over its 30 samples. The overload row is held at tt and
-ss_cold only. model_sndr is below its row at three corners and stands in
-`signoff/pending` (`doc/runs/model-sndr.md`).
+ss_cold only. model_sndr is below its row by analysis and stands in
+`signoff/pending` with its best figure (`doc/runs/model-sndr-attempt-1.md` to `-3.md`).
 
 Figures from `HOME=$(mktemp -d) CI=true bash .ci/run`; the last column says which netlist was simulated.
 
 | Row | Figure | Limit | tt | ss_cold | ss_hot | ff_hot | Unit | Netlist |
 |---|---|---|---|---|---|---|---|---|
-| ota1_gain | int1.gain_db | >= 60 | 76.56 | 76.64 | 74.79 | 75.19 | dB | int1_ota and int1_sc extracted, the rest schematic |
-| ota1_gain_stretch | int1.gain_db | >= 70 (stretch) | 76.56 | 76.64 | 74.79 | 75.19 | dB | int1_ota and int1_sc extracted, the rest schematic |
-| int1_pole | int1.pole_mhz | >= 80 | 166.7 | 167.9 | 144 | 162.7 | MHz | int1_ota and int1_sc extracted, the rest schematic |
-| int1_slew | int1.slew_v_per_us | >= 102 | 200.6 | 188 | 175.4 | 207.4 | V/us | int1_ota and int1_sc extracted, the rest schematic |
-| int1_switch_rc | int1.rc_mhz | >= 80 | 979.1 | 691.1 | 566.4 | 1182 | MHz | int1_ota and int1_sc extracted, the rest schematic |
-| int1_pm | int1.pm_deg | >= 60 | 84.13 | 87.14 | 88.15 | 82.5 | deg | int1_ota and int1_sc extracted, the rest schematic |
-| int1_cm_pm | int1.cm_pm_deg | >= 45 | 92.02 | 91.25 | 91.59 | 93.29 | deg | int1_ota and int1_sc extracted, the rest schematic |
-| offset | offset.offset_mv | >= -8 <= 8 (3sigma, 30 samples) | -3.768 to 3.775 |  |  |  | mV | int1_ota extracted, the rest schematic |
-| int2_pm | int2.pm_deg | >= 60 | 92.71 | 97.03 | 98.36 | 90.74 | deg | schematic |
-| int2_cm_pm | int2.cm_pm_deg | >= 45 | 90.91 | 92.36 | 92.78 | 90.59 | deg | schematic |
-| swing_int1 | swing.int1_peak_v | <= 1 | 0.7818 | 0.7187 | 0.7632 | 0.7602 | V | int1_ota and int1_sc extracted, the rest schematic |
-| swing_int2 | swing.int2_peak_v | <= 1 | 0.4563 | 0.3956 | 0.4648 | 0.4375 | V | int1_ota and int1_sc extracted, the rest schematic |
-| gain_error | dcgain.gain_error_pct | >= -2 <= 2 | 0.3047 | -0.009234 | 0.1477 | 0.671 | % | int1_ota and int1_sc extracted, the rest schematic |
-| transfer | ramp.inl_pct_fs | <= 1 | 0.4032 |  |  |  | % FS | int1_ota and int1_sc extracted, the rest schematic |
-| power | power.power_mw | <= 8 | 5.903 |  |  |  | mW | int1_ota and int1_sc extracted, the rest schematic |
-| model_sndr | model.sndr_db | >= 60 | 59.84 | 60.08 | 59.85 | 59.98 | dB | model, with block figures from int1_ota and int1_sc extracted, the rest schematic |
-| model_sndr_stretch | model.sndr_db | >= 64 (stretch) | 59.84 | 60.08 | 59.85 | 59.98 | dB | model, with block figures from int1_ota and int1_sc extracted, the rest schematic |
-| model_gain_error | model.gain_error_pct | >= -2 <= 2 | -0.0099 | -0.0099 | -0.0123 | -0.0116 | % | model, with block figures from int1_ota and int1_sc extracted, the rest schematic |
-| model_agreement | agreement.int1_peak_err_pct | <= 10 | 1.48 | 0.8112 | 0.3003 | 1.266 | % | transistors against the model, int1_ota and int1_sc extracted, the rest schematic |
-| unity_clipping | model.unity_clip_count | >= 1 | 9373 | 6557 | 1.229e+04 | 9346 | cycles | model, with block figures from int1_ota and int1_sc extracted, the rest schematic |
-| unity_sndr_drop | model.unity_sndr_drop_db | >= 3 | 24.69 | 36.6 | 40.6 | 24.69 | dB | model, with block figures from int1_ota and int1_sc extracted, the rest schematic |
+| ota1_gain | int1.gain_db | >= 60 | 76.56 | 76.63 | 74.78 | 75.2 | dB | int1_ota and int1_sc extracted, the rest schematic |
+| ota1_gain_stretch | int1.gain_db | >= 70 (stretch) | 76.56 | 76.63 | 74.78 | 75.2 | dB | int1_ota and int1_sc extracted, the rest schematic |
+| int1_pole | int1.pole_mhz | >= 80 | 166.7 | 167.9 | 144.1 | 162.8 | MHz | int1_ota and int1_sc extracted, the rest schematic |
+| int1_slew | int1.slew_v_per_us | >= 102 | 201 | 190.4 | 177.6 | 209.9 | V/us | int1_ota and int1_sc extracted, the rest schematic |
+| int1_switch_rc | int1.rc_mhz | >= 80 | 977.9 | 689.4 | 565.1 | 1181 | MHz | int1_ota and int1_sc extracted, the rest schematic |
+| int1_pm | int1.pm_deg | >= 60 | 84.14 | 87.16 | 88.17 | 82.5 | deg | int1_ota and int1_sc extracted, the rest schematic |
+| int1_cm_pm | int1.cm_pm_deg | >= 45 | 99.77 | 98.16 | 98.64 | 101.5 | deg | int1_ota and int1_sc extracted, the rest schematic |
+| offset | offset.offset_mv | >= -8 <= 8 (3sigma, 30 samples) | -3.768 to 3.776 |  |  |  | mV | int1_ota extracted, the rest schematic |
+| int2_pm | int2.pm_deg | >= 60 | 92.7 | 97.02 | 98.35 | 90.73 | deg | schematic |
+| int2_cm_pm | int2.cm_pm_deg | >= 45 | 89.02 | 91.03 | 90.19 | 87.68 | deg | schematic |
+| swing_int1 | swing.int1_peak_v | <= 1 | 0.6905 | 0.735 | 0.7572 | 0.8049 | V | int1_ota and int1_sc extracted, the rest schematic |
+| swing_int2 | swing.int2_peak_v | <= 1 | 0.3959 | 0.416 | 0.3982 | 0.512 | V | int1_ota and int1_sc extracted, the rest schematic |
+| gain_error | dcgain.gain_error_pct | >= -2 <= 2 | 0.4094 | 0.09541 | 0.04309 | 0.7233 | % | int1_ota and int1_sc extracted, the rest schematic |
+| transfer | ramp.inl_pct_fs | <= 1 | 0.396 |  |  |  | % FS | int1_ota and int1_sc extracted, the rest schematic |
+| power | power.power_mw | <= 8 | 5.953 |  |  |  | mW | int1_ota and int1_sc extracted, the rest schematic |
+| model_sndr | model.sndr_db | >= 60 | 59.86 | 60.01 | 59.86 | 60.13 | dB | model, with block figures from int1_ota and int1_sc extracted, the rest schematic |
+| model_sndr_stretch | model.sndr_db | >= 64 (stretch) | 59.86 | 60.01 | 59.86 | 60.13 | dB | model, with block figures from int1_ota and int1_sc extracted, the rest schematic |
+| model_gain_error | model.gain_error_pct | >= -2 <= 2 | 0.2444 | 0.0529 | 0.0306 | 0.4901 | % | model, with block figures from int1_ota and int1_sc extracted, the rest schematic |
+| model_agreement | agreement.int1_peak_err_pct | <= 10 | 0.5302 | 0.4284 | 0.4955 | 0.7779 | % | transistors against the model, int1_ota and int1_sc extracted, the rest schematic |
+| unity_clipping | model.unity_clip_count | >= 1 | 7376 | 6555 | 1.229e+04 | 7890 | cycles | model, with block figures from int1_ota and int1_sc extracted, the rest schematic |
+| unity_sndr_drop | model.unity_sndr_drop_db | >= 3 | 24.87 | 36.67 | 40.58 | 25.03 | dB | model, with block figures from int1_ota and int1_sc extracted, the rest schematic |
 | decimator_bench | decimator.failures | <= 0 | 0 |  |  |  | mismatches | RTL in Icarus |
 | decimator_reset | decimator.unknown_outputs | <= 0 | 0 |  |  |  | bits | RTL in Icarus |
 | decimator_route | decimator_flow.violations | <= 0 | 0 |  |  |  | markers | OpenROAD flow, routed netlist |
 | decimator_setup | decimator_flow.setup_slack_ns | >= 0 | 9.635 |  |  |  | ns | OpenROAD flow, routed netlist |
 | decimator_hold | decimator_flow.hold_slack_ns | >= 0 | 0.113 |  |  |  | ns | OpenROAD flow, routed netlist |
-| int1_pm_p1 | int1.pm_p1_deg | >= 45 | 81.99 | 86.03 | 86.99 | 79.8 | deg | int1_ota and int1_sc extracted, the rest schematic |
-| int1_cm_pm_p1 | int1.cm_pm_p1_deg | >= 45 | 97.04 | 96.41 | 96.98 | 98.7 | deg | int1_ota and int1_sc extracted, the rest schematic |
-| int2_pm_p1 | int2.pm_p1_deg | >= 45 | 70.33 | 70.64 | 70.92 | 70.02 | deg | schematic |
-| int2_cm_pm_p1 | int2.cm_pm_p1_deg | >= 45 | 80.89 | 79.74 | 80.79 | 82.69 | deg | schematic |
-| overload_recovery | overload.recovery_cycles | <= 200 | 128 | 122 |  |  | cycles | int1_ota and int1_sc extracted, the rest schematic |
-| model_transfer | transfer.fraction_error | <= 0.001 | 0.0001336 | 0.0001604 | 0.0001511 | 0.0002473 |  | model against transistors, int1_ota and int1_sc extracted, the rest schematic |
+| int1_pm_p1 | int1.pm_p1_deg | >= 45 | 82.03 | 86.12 | 87.04 | 79.8 | deg | int1_ota and int1_sc extracted, the rest schematic |
+| int1_cm_pm_p1 | int1.cm_pm_p1_deg | >= 45 | 106.3 | 105.5 | 105.7 | 106.5 | deg | int1_ota and int1_sc extracted, the rest schematic |
+| int2_pm_p1 | int2.pm_p1_deg | >= 45 | 70.35 | 70.65 | 70.92 | 70.04 | deg | schematic |
+| int2_cm_pm_p1 | int2.cm_pm_p1_deg | >= 45 | 84.21 | 82.39 | 83.84 | 87.05 | deg | schematic |
+| overload_recovery | overload.recovery_cycles | <= 200 | 128 | 106 |  |  | cycles | int1_ota and int1_sc extracted, the rest schematic |
+| model_transfer | transfer.fraction_error | <= 0.001 | 0.0001274 | 0.0001532 | 0.0001518 | 0.0001842 |  | model against transistors, int1_ota and int1_sc extracted, the rest schematic |
 | clock_nonoverlap | clkgen.nonoverlap_ns | >= 0.8 <= 3 | 1.51 | 1.633 | 2.113 | 1.477 | ns | schematic |
 | comparator_delay | comparator.delay_ns | <= 6 | 1.439 | 1.595 | 2.033 | 1.38 | ns | schematic |
 | shifter_capture | lshift.capture_errors | <= 0 | 0 | 0 | 0 | 0 | bits | schematic |
@@ -95,37 +95,44 @@ layout where the patch touches it, and reruns the check that the patch must fail
 | Fault | Slip | Check it must fail | Result |
 | --- | --- | --- | --- |
 | `bias_resistor` | the bias block's cascode resistor XRP at a tenth of its length, so VBPC sits about 58 mV below VBP | ota1_gain in `signoff/iglisma.toml` | caught: OTA1's gain falls to 51.0 dB (ss_hot) to 52.9 dB, against the 60 dB row |
-| `half_tail` | OTA1's tail device at half its width, in the schematic and the layout script | int1_slew in `signoff/iglisma.toml` | not caught: the extracted int1 still slews 102.09 V/us at ss_hot, just above the 102 V/us row, because the design has about 1.7 times the row's slew. It is a listed miss in `signoff/pending` |
+| `half_tail` | OTA1's tail device at half its width, in the schematic and the layout script | int1_slew in `signoff/iglisma.toml` | not caught: the extracted int1 still slews 102.70 V/us at ss_hot, just above the 102 V/us row, because the design has about 1.7 times the row's slew. It is a listed miss in `signoff/pending` |
 | `open_unit` | one Ci1 unit's top-plate via left out of the layout script | LVS in `signoff/int1.toml` | caught: the layout no longer matches the schematic |
-| `bias_long_resistor` | the bias block's cascode resistor XRP at three times its length, so VBPC sits 1.66 V below VBP and both OTAs lose the top of their swing | model_transfer in `signoff/iglisma.toml`, on the `transfer` testbench | caught: the model misses the int1 testbench's sagging transfer fraction by 0.00426 at ss_cold and 0.00396 at ss_hot (row 0.001; 0.00089 at tt and 0.00033 at ff_hot; 0.00013 to 0.00025 unpatched) |
+| `bias_long_resistor` | the bias block's cascode resistor XRP at three times its length, so VBPC sits 1.66 V below VBP and both OTAs lose the top of their swing | model_transfer in `signoff/iglisma.toml`, on the `transfer` testbench | caught: the model misses the int1 testbench's sagging transfer fraction by 0.00474 at ss_cold and 0.00439 at ss_hot (row 0.001; 0.00097 at tt and 0.00024 at ff_hot; 0.00013 to 0.00018 unpatched) |
 | `sinc3_narrow_integrators` | the decimator's integrators and combs one bit too narrow (15 bits) | decimator_bench in `signoff/iglisma.toml` | caught: 133 mismatched words |
 
 The figures are from the CI run named under Results.
 
 ## Commands
 
-You need ngspice, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with the
-packages in `requirements.txt`, KLayout's Python module in `$PYTHON_EXE`,
-Magic and Netgen, and `signoff`, the sign-off command of this machine. Only a last line of `SIGNOFF PASS` from `signoff run` means the
-design is signed off; `SIGNOFF OPEN` means every failure is on the list in
+You need ngspice, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3, KLayout's
+Python module in `$PYTHON_EXE`, Magic and Netgen, Verilator and Icarus
+Verilog, Yosys and OpenROAD for the decimator, and `signoff`, the sign-off
+command of this machine. Every target that runs Python first installs the
+packages of `requirements.txt` with pip, once for each change of that list.
+Only a last line of `SIGNOFF PASS` from `signoff run` means the design is
+signed off; `SIGNOFF OPEN` means every failure is on the list in
 `signoff/pending`.
 
 | Command | What it does |
 | --- | --- |
-| `make run` | draws int1 and converts a -3 dBFS sine on transistors at tt and plots the sinc2-decoded output and both integrator outputs to `build/run/converted_sine.png` |
+| `make run` | draws int1, converts one period of a -3 dBFS sine at 250 kHz on transistors at tt (int1 extracted) and plots the sinc2-decoded output and both integrator outputs to `build/run/converted_sine.png`, in about five minutes on one core |
 | `make test` | runs what CI runs: the measurement tests (pytest), the int1 layout script and `signoff run` on every configuration in `signoff/` |
 | `make plots` | draws the datasheet's curves from the last sign-off run into `doc/plots` |
-| `make model-ratios` | the ideal loop's peak SNDR at the specification's capacitor ratios and at the two alternatives of `doc/runs/model-sndr.md` |
+| `make model-ratios` | the ideal loop's peak SNDR at the specification's capacitor ratios and at the two alternatives of the model_sndr attempts 2 and 3 |
+| `make gain-error` | a DC record at ff_hot and the fit of the first integrator's coefficients to its x1 (`doc/runs/gain-error.md`) |
 | `make decimator` | runs the decimator's two Icarus testbenches and its OpenROAD flow outside signoff |
 | `make spectrum` | a 4198-cycle transistor record at tt and the SNDR of its last 4096 decisions, about three hours (`doc/runs/spectrum.md`) |
 
 CI calls `.ci/run`, which installs the Python packages, runs `make test` and
-prints `signoff/pending`. A full CI run took 65 minutes on eight cores
-(clean clone of commit 0f5f187), because the whole-modulator testbenches
-simulate up to 500 clock cycles of every transistor at each corner with the
-extracted first integrator, and the model, transfer and agreement
-testbenches run their own block testbenches at each corner. `doc/runs/ci-time.md`
-records where the time goes.
+prints `signoff/pending`. The CI run named under Results took 49 minutes on
+eight cores (2952 s), and its testbench and fault runs add up to 17,215 s of
+simulator time. That is more than the project's aims of 35 minutes and
+10,000 s, so a two-core machine needs about two and a half hours. The
+whole-modulator records (swing, dcgain, overload, ramp, power and the
+agreement record) take about two thirds of it, because each clock cycle of the
+transistor-level modulator with the extracted first integrator costs about
+2.7 s under full load. `doc/runs/ci-time.md` records where the time goes,
+before and after the testbenches were made cheaper.
 
 ## Top cell
 
@@ -177,11 +184,16 @@ the amplifier and its network.
 
 ![int1_ota](doc/plots/int1_ota.png) ![int1_sc](doc/plots/int1_sc.png)
 
-`make layout-plots` draws the two pictures. `signoff run signoff/int1.toml`
-checks both cells with the kit's DRC deck and with LVS, extracts their
-capacitance, and holds OTA1's DC gain on its extracted netlist in
-`bench/ota1.spice` to 60 dB. In `signoff/iglisma.toml` the two cells carry
-their layout, so every int1 row is judged on the extracted cells.
+`make layout-plots` draws the two pictures. `make gds` also extracts both
+cells with `ip/layout/extract.py`: Magic with the kit's rules, capacitance
+only, with each transistor's parallel fingers written as one device of ng
+fingers (int1_ota's 108 fingers as 11 devices, int1_sc's 72 as 36) and the
+inner nets named as in the schematic, into `build/pex/`. `signoff run
+signoff/int1.toml` checks both cells with the kit's DRC deck and with LVS,
+checks that netlist against the schematic and against Magic's own
+capacitance, and holds OTA1's DC gain on it in `bench/ota1.spice` to 60 dB.
+In `signoff/iglisma.toml` the two cells carry their layout and that netlist,
+so every int1 row is judged on the extracted cells.
 `doc/runs/int1-extracted.md` compares schematic and extracted figures.
 
 ## Testbenches
@@ -193,16 +205,16 @@ their Python post-processing print.
 | Testbench | What runs | Figures |
 | --- | --- | --- |
 | `ota1` | OTA1 alone in a DC feedback servo, one operating point and an AC analysis | gain_db |
-| `int1` | int1 with the bias, the clock generator and int2 as its load; loop gain by Tian probes after a transient-set operating point | gain_db, pole_mhz, pm_deg, cm_pm_deg, pm_p1_deg, cm_pm_p1_deg, slew_v_per_us, rc_mhz, transfer fractions |
-| `offset` | OTA1 in unity feedback with its clocked CMFB, 30 fixed-seed mismatch samples at tt | offset_mv |
-| `int2` | int2 with the bias, the clock generator and the comparator as its load | gain_db, pole_mhz, pm_deg, cm_pm_deg, pm_p1_deg, cm_pm_p1_deg |
-| `swing` | whole modulator from a supply ramp, 0.6 V at 250 kHz, four signal periods after 100 start-up cycles | int1_peak_v, int2_peak_v, DOUT timing |
+| `int1` | int1 built from its two cells with Tian probes between them, with the bias, the clock generator and int2 as its load; one transient of steps that holds phase 2 and then phase 1, and the loop gains in each held phase | gain_db, pole_mhz, pm_deg, cm_pm_deg, pm_p1_deg, cm_pm_p1_deg, slew_v_per_us, rc_mhz, transfer fractions, kick_mv |
+| `offset` | OTA1 in unity feedback with its clocked CMFB, six clock periods from an operating point, 30 fixed-seed mismatch samples at tt | offset_mv |
+| `int2` | int2 built from its two cells with Tian probes, with the bias, the clock generator and the comparator as its load, as for int1 | gain_db, pole_mhz, pm_deg, cm_pm_deg, pm_p1_deg, cm_pm_p1_deg |
+| `swing` | whole modulator from a supply ramp, 0.6 V at 250 kHz, four signal periods after 20 start-up cycles | int1_peak_v, int2_peak_v, DOUT timing |
 | `dcgain` | whole modulator at +0.5 V, then -0.5 V, sinc2-decoded and compared with the applied 1.0 V | gain_error_pct, with the pin difference beside it |
 | `ramp` | whole modulator on a slow ramp, sliding sinc2 of 40, judged over +-0.6 V | inl_pct_fs |
-| `power` | whole modulator converting, supply current over 60 whole cycles | power_mw |
-| `overload` | whole modulator at -0.5 V, 40 cycles at +1.02 V (1.2 times full scale), then -0.5 V again | recovery_cycles, the integrator peaks |
+| `power` | whole modulator converting, supply current over one signal period of 80 cycles | power_mw |
+| `overload` | whole modulator at -0.5 V, 40 cycles at +1.02 V (1.2 times full scale), then -0.5 V for 240 cycles | recovery_cycles, the integrator peaks |
 | `clkgen`, `comparator`, `lshift` | each block on its own; the level shifters drive a kit flip-flop on VDDD | non-overlap, comparator delay, capture errors, setup, hold, thin-gate voltage |
-| `model` | at the corner: the int1, int2, offset and `range` testbenches, a cmim value, the capacitor ratios read from the netlist, then the loop model in Icarus | sndr_db, gain_error_pct, unity_clip_count, unity_sndr_drop_db, int1_peak_v, int2_peak_v, the eight +-3% vertices |
+| `model` | at the corner: the int1, int2, offset and `range` testbenches, a cmim value, the capacitor ratios read from the netlist, then the loop model in Verilator | sndr_db, gain_error_pct, unity_clip_count, unity_sndr_drop_db, int1_peak_v, int2_peak_v, the eight +-3% vertices |
 | `transfer` | at the corner: the int1 and `range` testbenches and a cmim value, then the model's transfer fractions at the int1 testbench's four steps | fraction_error |
 | `agreement` | at the corner: the int1, offset and `range` testbenches, then 120 cycles of the swing stimulus on transistors, whose DOUT and sampled input drive the model's integrators from the same start state | int1_peak_err_pct |
 | `decimator` | `rtl/sinc3.sv` in Icarus on an 8000-bit model stream and a full-scale stream against a Python decimation, and a reset test | failures, unknown_outputs |
@@ -226,7 +238,8 @@ step, with each integrator's charge transfer (feedthrough jump, slew, then
 linear settling at the loop-gain crossover in series with the switch time
 constant), finite-gain leakage, incomplete sampling, OTA1's offset, the OTAs'
 output limits and kT/C noise from a fixed seed. `measure/model.py` runs it in
-Icarus and `measure/sndr.py` measures SNDR: eight coherent tones at odd bins
+Verilator (Icarus gives the same bits, about 15 times slower, with `--engine
+icarus`) and `measure/sndr.py` measures SNDR: eight coherent tones at odd bins
 161 to 175 of 65536, a 4-term Blackman-Harris window, noise from bin 4 to
 the band edge. `measure/modelbench.py` is the `model`, `transfer` and
 `agreement` testbenches, and `measure/ratios.py` reads a1, c2 and a2 from the netlist.

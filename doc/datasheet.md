@@ -55,59 +55,66 @@ every corner, with the run that made it and the netlist it was simulated on:
 the first integrator's two cells are extracted from their layout
 (capacitance only) and the other blocks are simulated from their schematics.
 `make results` writes it from the last sign-off run. The main figures of
-that run (CI's script on a clean clone of commit bb9df6f, 2026-12-24) are
+that run (CI's script on a clean clone of commit 8b2b6f3, 2026-12-24) are
 these, the range being over the four corners.
 
 | Figure | Value | Source |
 | --- | --- | --- |
-| peak SNDR in the 250 kHz band, worst of nominal and +-3% coefficients | 59.84 dB (tt) to 60.08 dB (ss_cold), below the 60 dB row at three corners | model, block figures from each corner |
-| peak SNDR, nominal coefficients | 60.32 to 60.42 dB | model |
-| gain error, sinc2-decoded +-0.5 V against 1.0 V | -0.009% to 0.67% | transistors, int1 extracted |
-| integrator peaks at 0.6 V, 250 kHz (x1, x2) | 0.72 to 0.78 V, 0.40 to 0.46 V | transistors, int1 extracted |
+| peak SNDR in the 250 kHz band, worst of nominal and +-3% coefficients | 59.86 dB (tt, ss_hot) to 60.14 dB (ff_hot), below the 60 dB row at two corners | model, block figures from each corner |
+| peak SNDR, nominal coefficients | 60.28 to 60.58 dB | model |
+| gain error, sinc2-decoded +-0.5 V against 1.0 V | 0.04% to 0.72% | transistors, int1 extracted |
+| gain error, the same on the model, worst of +-3% coefficients | 0.03% to 0.49% | model, with the phase 1 kick |
+| integrator peaks at 0.6 V, 250 kHz, four signal periods (x1, x2) | 0.69 to 0.80 V, 0.40 to 0.51 V | transistors, int1 extracted |
+| integrator peaks at 0.6 V, 250 kHz, 65536 cycles (x1, x2) | 0.84 V, 0.60 to 0.61 V | model |
 | ramp deviation from its best-fit line, +-0.6 V, tt | 0.40% of full scale | transistors, int1 extracted |
 | input offset, mean +- 3 sigma of 30 samples, tt | -3.8 to 3.8 mV | transistors, OTA1 extracted |
-| recovery from 40 cycles at 1.2 times full scale (tt, ss_cold) | 128 and 122 cycles | transistors, int1 extracted |
-| supply power, converting, tt | 5.90 mW | transistors, int1 extracted |
-| model against transistors, x1 peak over one signal period | 0.30% to 1.48% | transistors replayed on the model |
+| recovery from 40 cycles at 1.2 times full scale (tt, ss_cold) | 128 and 106 cycles | transistors, int1 extracted |
+| supply power, converting, tt | 5.95 mW | transistors, int1 extracted |
+| model against transistors, x1 peak over one signal period | 0.43% to 0.78% | transistors replayed on the model |
 | decimator timing, 5% derate | setup slack 9.64 ns (slow), hold slack 0.11 ns (fast), no routing violation | OpenROAD flow |
+
+The four-period swing figures move by several percent with the window that
+they are read over, because the loop's bit pattern is chaotic. The same
+record read from cycle 20 or from cycle 100 differs by up to 6% in x1 and 16%
+in x2 (`doc/runs/ci-time.md`). The model's long-run peaks bound them.
 
 Every row at every corner, from the same run (the last column says which
 netlist or view was simulated):
 
 | Row | Figure | Limit | tt | ss_cold | ss_hot | ff_hot | Unit | Netlist |
 |---|---|---|---|---|---|---|---|---|
-| ota1_gain | int1.gain_db | >= 60 | 76.56 | 76.64 | 74.79 | 75.19 | dB | int1_ota and int1_sc extracted, the rest schematic |
-| ota1_gain_stretch | int1.gain_db | >= 70 (stretch) | 76.56 | 76.64 | 74.79 | 75.19 | dB | int1_ota and int1_sc extracted, the rest schematic |
-| int1_pole | int1.pole_mhz | >= 80 | 166.7 | 167.9 | 144 | 162.7 | MHz | int1_ota and int1_sc extracted, the rest schematic |
-| int1_slew | int1.slew_v_per_us | >= 102 | 200.6 | 188 | 175.4 | 207.4 | V/us | int1_ota and int1_sc extracted, the rest schematic |
-| int1_switch_rc | int1.rc_mhz | >= 80 | 979.1 | 691.1 | 566.4 | 1182 | MHz | int1_ota and int1_sc extracted, the rest schematic |
-| int1_pm | int1.pm_deg | >= 60 | 84.13 | 87.14 | 88.15 | 82.5 | deg | int1_ota and int1_sc extracted, the rest schematic |
-| int1_cm_pm | int1.cm_pm_deg | >= 45 | 92.02 | 91.25 | 91.59 | 93.29 | deg | int1_ota and int1_sc extracted, the rest schematic |
-| offset | offset.offset_mv | >= -8 <= 8 (3sigma, 30 samples) | -3.768 to 3.775 |  |  |  | mV | int1_ota extracted, the rest schematic |
-| int2_pm | int2.pm_deg | >= 60 | 92.71 | 97.03 | 98.36 | 90.74 | deg | schematic |
-| int2_cm_pm | int2.cm_pm_deg | >= 45 | 90.91 | 92.36 | 92.78 | 90.59 | deg | schematic |
-| swing_int1 | swing.int1_peak_v | <= 1 | 0.7818 | 0.7187 | 0.7632 | 0.7602 | V | int1_ota and int1_sc extracted, the rest schematic |
-| swing_int2 | swing.int2_peak_v | <= 1 | 0.4563 | 0.3956 | 0.4648 | 0.4375 | V | int1_ota and int1_sc extracted, the rest schematic |
-| gain_error | dcgain.gain_error_pct | >= -2 <= 2 | 0.3047 | -0.009234 | 0.1477 | 0.671 | % | int1_ota and int1_sc extracted, the rest schematic |
-| transfer | ramp.inl_pct_fs | <= 1 | 0.4032 |  |  |  | % FS | int1_ota and int1_sc extracted, the rest schematic |
-| power | power.power_mw | <= 8 | 5.903 |  |  |  | mW | int1_ota and int1_sc extracted, the rest schematic |
-| model_sndr | model.sndr_db | >= 60 | 59.84 | 60.08 | 59.85 | 59.98 | dB | model, with block figures from int1_ota and int1_sc extracted, the rest schematic |
-| model_sndr_stretch | model.sndr_db | >= 64 (stretch) | 59.84 | 60.08 | 59.85 | 59.98 | dB | model, with block figures from int1_ota and int1_sc extracted, the rest schematic |
-| model_gain_error | model.gain_error_pct | >= -2 <= 2 | -0.0099 | -0.0099 | -0.0123 | -0.0116 | % | model, with block figures from int1_ota and int1_sc extracted, the rest schematic |
-| model_agreement | agreement.int1_peak_err_pct | <= 10 | 1.48 | 0.8112 | 0.3003 | 1.266 | % | transistors against the model, int1_ota and int1_sc extracted, the rest schematic |
-| unity_clipping | model.unity_clip_count | >= 1 | 9373 | 6557 | 1.229e+04 | 9346 | cycles | model, with block figures from int1_ota and int1_sc extracted, the rest schematic |
-| unity_sndr_drop | model.unity_sndr_drop_db | >= 3 | 24.69 | 36.6 | 40.6 | 24.69 | dB | model, with block figures from int1_ota and int1_sc extracted, the rest schematic |
+| ota1_gain | int1.gain_db | >= 60 | 76.56 | 76.63 | 74.78 | 75.2 | dB | int1_ota and int1_sc extracted, the rest schematic |
+| ota1_gain_stretch | int1.gain_db | >= 70 (stretch) | 76.56 | 76.63 | 74.78 | 75.2 | dB | int1_ota and int1_sc extracted, the rest schematic |
+| int1_pole | int1.pole_mhz | >= 80 | 166.7 | 167.9 | 144.1 | 162.8 | MHz | int1_ota and int1_sc extracted, the rest schematic |
+| int1_slew | int1.slew_v_per_us | >= 102 | 201 | 190.4 | 177.6 | 209.9 | V/us | int1_ota and int1_sc extracted, the rest schematic |
+| int1_switch_rc | int1.rc_mhz | >= 80 | 977.9 | 689.4 | 565.1 | 1181 | MHz | int1_ota and int1_sc extracted, the rest schematic |
+| int1_pm | int1.pm_deg | >= 60 | 84.14 | 87.16 | 88.17 | 82.5 | deg | int1_ota and int1_sc extracted, the rest schematic |
+| int1_cm_pm | int1.cm_pm_deg | >= 45 | 99.77 | 98.16 | 98.64 | 101.5 | deg | int1_ota and int1_sc extracted, the rest schematic |
+| offset | offset.offset_mv | >= -8 <= 8 (3sigma, 30 samples) | -3.768 to 3.776 |  |  |  | mV | int1_ota extracted, the rest schematic |
+| int2_pm | int2.pm_deg | >= 60 | 92.7 | 97.02 | 98.35 | 90.73 | deg | schematic |
+| int2_cm_pm | int2.cm_pm_deg | >= 45 | 89.02 | 91.03 | 90.19 | 87.68 | deg | schematic |
+| swing_int1 | swing.int1_peak_v | <= 1 | 0.6905 | 0.735 | 0.7572 | 0.8049 | V | int1_ota and int1_sc extracted, the rest schematic |
+| swing_int2 | swing.int2_peak_v | <= 1 | 0.3959 | 0.416 | 0.3982 | 0.512 | V | int1_ota and int1_sc extracted, the rest schematic |
+| gain_error | dcgain.gain_error_pct | >= -2 <= 2 | 0.4094 | 0.09541 | 0.04309 | 0.7233 | % | int1_ota and int1_sc extracted, the rest schematic |
+| transfer | ramp.inl_pct_fs | <= 1 | 0.396 |  |  |  | % FS | int1_ota and int1_sc extracted, the rest schematic |
+| power | power.power_mw | <= 8 | 5.953 |  |  |  | mW | int1_ota and int1_sc extracted, the rest schematic |
+| model_sndr | model.sndr_db | >= 60 | 59.86 | 60.01 | 59.86 | 60.13 | dB | model, with block figures from int1_ota and int1_sc extracted, the rest schematic |
+| model_sndr_stretch | model.sndr_db | >= 64 (stretch) | 59.86 | 60.01 | 59.86 | 60.13 | dB | model, with block figures from int1_ota and int1_sc extracted, the rest schematic |
+| model_gain_error | model.gain_error_pct | >= -2 <= 2 | 0.2444 | 0.0529 | 0.0306 | 0.4901 | % | model, with block figures from int1_ota and int1_sc extracted, the rest schematic |
+| model_agreement | agreement.int1_peak_err_pct | <= 10 | 0.5302 | 0.4284 | 0.4955 | 0.7779 | % | transistors against the model, int1_ota and int1_sc extracted, the rest schematic |
+| unity_clipping | model.unity_clip_count | >= 1 | 7376 | 6555 | 1.229e+04 | 7890 | cycles | model, with block figures from int1_ota and int1_sc extracted, the rest schematic |
+| unity_sndr_drop | model.unity_sndr_drop_db | >= 3 | 24.87 | 36.67 | 40.58 | 25.03 | dB | model, with block figures from int1_ota and int1_sc extracted, the rest schematic |
 | decimator_bench | decimator.failures | <= 0 | 0 |  |  |  | mismatches | RTL in Icarus |
 | decimator_reset | decimator.unknown_outputs | <= 0 | 0 |  |  |  | bits | RTL in Icarus |
 | decimator_route | decimator_flow.violations | <= 0 | 0 |  |  |  | markers | OpenROAD flow, routed netlist |
 | decimator_setup | decimator_flow.setup_slack_ns | >= 0 | 9.635 |  |  |  | ns | OpenROAD flow, routed netlist |
 | decimator_hold | decimator_flow.hold_slack_ns | >= 0 | 0.113 |  |  |  | ns | OpenROAD flow, routed netlist |
-| int1_pm_p1 | int1.pm_p1_deg | >= 45 | 81.99 | 86.03 | 86.99 | 79.8 | deg | int1_ota and int1_sc extracted, the rest schematic |
-| int1_cm_pm_p1 | int1.cm_pm_p1_deg | >= 45 | 97.04 | 96.41 | 96.98 | 98.7 | deg | int1_ota and int1_sc extracted, the rest schematic |
-| int2_pm_p1 | int2.pm_p1_deg | >= 45 | 70.33 | 70.64 | 70.92 | 70.02 | deg | schematic |
-| int2_cm_pm_p1 | int2.cm_pm_p1_deg | >= 45 | 80.89 | 79.74 | 80.79 | 82.69 | deg | schematic |
-| overload_recovery | overload.recovery_cycles | <= 200 | 128 | 122 |  |  | cycles | int1_ota and int1_sc extracted, the rest schematic |
-| model_transfer | transfer.fraction_error | <= 0.001 | 0.0001336 | 0.0001604 | 0.0001511 | 0.0002473 |  | model against transistors, int1_ota and int1_sc extracted, the rest schematic |
+| int1_pm_p1 | int1.pm_p1_deg | >= 45 | 82.03 | 86.12 | 87.04 | 79.8 | deg | int1_ota and int1_sc extracted, the rest schematic |
+| int1_cm_pm_p1 | int1.cm_pm_p1_deg | >= 45 | 106.3 | 105.5 | 105.7 | 106.5 | deg | int1_ota and int1_sc extracted, the rest schematic |
+| int2_pm_p1 | int2.pm_p1_deg | >= 45 | 70.35 | 70.65 | 70.92 | 70.04 | deg | schematic |
+| int2_cm_pm_p1 | int2.cm_pm_p1_deg | >= 45 | 84.21 | 82.39 | 83.84 | 87.05 | deg | schematic |
+| overload_recovery | overload.recovery_cycles | <= 200 | 128 | 106 |  |  | cycles | int1_ota and int1_sc extracted, the rest schematic |
+| model_transfer | transfer.fraction_error | <= 0.001 | 0.0001274 | 0.0001532 | 0.0001518 | 0.0001842 |  | model against transistors, int1_ota and int1_sc extracted, the rest schematic |
 | clock_nonoverlap | clkgen.nonoverlap_ns | >= 0.8 <= 3 | 1.51 | 1.633 | 2.113 | 1.477 | ns | schematic |
 | comparator_delay | comparator.delay_ns | <= 6 | 1.439 | 1.595 | 2.033 | 1.38 | ns | schematic |
 | shifter_capture | lshift.capture_errors | <= 0 | 0 | 0 | 0 | 0 | bits | schematic |

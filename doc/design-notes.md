@@ -52,6 +52,23 @@ Figures are from schematic simulation unless a note says otherwise.
   cascode resistor XRP at a tenth of its length, since the bias block is
   still simulated from its schematic, and the half-tail fault patches the
   schematic and the layout script alike.
+- Magic extracts each gate finger as a device of its own: int1_ota's 11
+  transistors came out as 108 and int1_sc's 32 as 72, so every
+  whole-modulator cycle evaluated 180 transistor models for int1 where the
+  schematic has 43. `ip/layout/extract.py` now extracts both cells with Magic
+  and the kit's rules (capacitance only, as before) and writes each set of
+  fingers that share gate, bulk, length and both diffusion nets as one device
+  with ng fingers and the sums of their widths, areas and perimeters, which
+  is how the kit's models take a multi-finger transistor. Inner nets take
+  their schematic names, so the testbenches' probes still reach them. A first
+  version kept Magic's net names, and the int1 testbench's current probes into
+  xsc.topp and its kind then made ngspice crash. signoff reads the netlist as
+  the project's own extraction (`extracted`), checks it against the schematic
+  and Magic's capacitance, and a whole-modulator cycle costs about 40% less.
+  Since the kit draws one length and width deviation for each device, the
+  merged input pair gets one draw where the ten fingers got ten, so the offset
+  row reads as on the schematic again (5.1 mV in place of 3.8 mV, against
+  8 mV).
 
 ## Integrator testbenches
 
@@ -117,6 +134,13 @@ Figures are from schematic simulation unless a note says otherwise.
 - A complement without the always-on transmission gate in its path was
   0.128 ns late at ss_hot, and 0.061 ns without the cross-coupled pair at the
   pre-drivers. With both it is 0.045 ns, for about 8 uA.
+- The cross-coupled pair at the pre-drivers came out again. It kept each
+  complement within 0.045 ns of its phase at ss_hot, but its 24 transistors
+  made every whole-modulator cycle about 13% slower to simulate. Without it
+  the skew is 0.041 to 0.061 ns over the four corners (0.023 to 0.045 ns
+  with it), the non-overlap moves by under 0.01 ns, and the generator draws
+  about 9 uA less. The modulator figures before and after stand in
+  `doc/runs/ci-time.md`.
 - `<` and `>` in `.control` lines are taken as redirection. The testbench
   uses `lt`, `gt` and `le`.
 
@@ -209,6 +233,15 @@ Figures are from schematic simulation unless a note says otherwise.
   third clock cycle. Each change alone ran through, so the clock starts at
   1 us again.
 
+- With int1's fingers merged, the overload record at ss_cold stopped on a
+  too-small time step at VDD during the +1.02 V overload (cycle 53). The
+  same record at reltol 1e-3, or with 100 pF from VDD to ground, ran
+  through. With the 100 pF alone, the ramp record at tt then stopped the
+  same way in its fifth cycle, while 10 pF, 100 pF behind 1 Ohm, no
+  capacitor, gear integration or chgtol 1e-16 all ran through it. The
+  harness now gives VDD 100 pF of decoupling behind 1 Ohm, as a supply pin
+  on the chip has, which passed both records and costs about 4% more time
+  a cycle, against 60% for the tighter tolerance.
 ## Loop model
 
 - The int1 testbench's transfer fractions on the extracted int1 sit flat at
@@ -223,11 +256,22 @@ Figures are from schematic simulation unless a note says otherwise.
   through failed gmin stepping first. Steps of 100 mV, which stop once both
   OTAs have lost 20 dB of gain, cut the number of operating points by
   about three quarters.
+  It still took about 55 s a corner, 12 times in a sign-off run. It now steps
+  300 mV at a time until each OTA has lost its gain and then 100 mV at a time
+  over the last coarse step, which finds the same limits (1.8 V at tt, 1.5 and
+  1.6 V at ss_cold) in about 10 s.
 - The agreement window first started at cycle 20, where the input peaks and x1
   sits near 0.75 V. An open-loop replay scales x1's change over the window,
   not x1 itself, so a 10% error in a1 moved the figure by up to 20% there. The
   window now starts at cycle 40, where the input crosses zero and x1 is near
   zero, and the same error moves it by 10%.
+- The model took 270 s a corner in Icarus, most of the model testbench's
+  time. Verilator compiles the same SystemVerilog in about 10 s to a program
+  that runs it about 15 times faster, and gives the same bits, since both
+  simulators draw $dist_normal by the standard's algorithm; a test runs a
+  noisy record in both and compares them bit for bit. The model now runs in
+  Verilator, compiled once for each process, and `--engine icarus` keeps the
+  other.
 - The model testbench's fault check took 32 minutes of a CI run, because
   signoff runs the model testbench at four corners on a clean and on a
   patched copy, each running its own int1 testbench, and the model's three
