@@ -217,11 +217,12 @@ not in ``signoff/pending``.
      - The integrator and offset testbenches run each analysis once from an
        operating point; the whole-modulator records start measuring after 20
        cycles and run at reltol 2e-3, checked against reltol 1e-5 on a DC
-       record.
+       record; int1 is extracted with its parallel fingers merged; the model
+       runs in Verilator; the clock drivers lose their cross-coupled pairs.
      - ``doc/runs/ci-time.md``: the run-time table of a whole CI run before
-       and after, with the sum against the 10,000 s budget.
-     - not met: the whole-modulator records alone need more than the budget
-       (``doc/runs/ci-time.md``), listed in ``signoff/pending``
+       and after, with the sum against the 10,000 s budget: 8326 s and
+       1276 s of wall time on 8 cores in the CI run on 4842c83.
+     - covered
    * - R4-3
      - moderate
      - On a fresh machine ``make run`` and ``make test`` assume the Python
@@ -246,8 +247,8 @@ not in ``signoff/pending``.
        time-out is raised.
      - The run times of the final CI run in ``doc/runs/ci-time.md``, each
        against a third of its time-out.
-     - partly met: the swing record still needs more than a third of its
-       time-out under full load (``doc/runs/ci-time.md``)
+     - covered: in the CI run on 4842c83 the longest run, the ramp record,
+       took 647 s of its 45-minute time-out (``doc/runs/ci-time.md``)
    * - R4-6
      - serious
      - ``make run`` ran a 422-cycle extracted record that did not finish

@@ -58,8 +58,11 @@ def extracted_cells(values_path, bench):
     cells = set()
     for listing in Path(values_path).parent.glob(f"{bench}/*/cells.spice"):
         for line in listing.read_text().splitlines():
-            if line.startswith("* ") and line.endswith(", extracted by Magic"):
-                cells.add(line[2:-len(", extracted by Magic")])
+            # signoff heads a netlist that it extracted itself with "by Magic", and one that the
+            # project extracted (ip/layout/extract.py) with "by the project"
+            for source in (", extracted by Magic", ", extracted by the project"):
+                if line.startswith("* ") and line.endswith(source):
+                    cells.add(line[2:-len(source)])
     return sorted(cells)
 
 

@@ -66,6 +66,16 @@ def test_extracted_cells_are_named(tmp_path):
     assert "| dB | int1_ota extracted, the rest schematic |" in text
 
 
+def test_cells_of_the_projects_extraction_are_named(tmp_path):
+    run = tmp_path / "int1" / "tt"
+    run.mkdir(parents=True)
+    (run / "cells.spice").write_text("* The cells of bench int1\n* int1_sc, extracted by the project\n"
+                                     "* int1_sc\n.subckt int1_sc\n")
+    text = run_table(tmp_path, '[[spec]]\nname = "gain"\nfigure = "int1.gain_db"\nmin = 60\nunit = "dB"\n',
+                     "gain,tt,70.5,dB,schematic\n")
+    assert "| dB | int1_sc extracted, the rest schematic |" in text
+
+
 def test_model_and_logic_rows_name_their_source(tmp_path):
     text = run_table(tmp_path,
                      '[[spec]]\nname = "sndr"\nfigure = "model.sndr_db"\nmin = 60\nunit = "dB"\n'

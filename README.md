@@ -30,57 +30,58 @@ DC gain does not depend on a capacitor ratio.
 
 ## Results
 
-The table comes from one run of CI's script on a clean clone of commit 8b2b6f3 on 2026-12-24
+The table comes from one run of CI's script on a clean clone of commit 4842c83 on 2026-12-25
 (`HOME=$(mktemp -d) CI=true bash .ci/run`), which ended with `SIGNOFF OPEN` for
 `signoff/iglisma.toml` and `SIGNOFF PASS` for `signoff/int1.toml`. The first integrator's
 two cells, int1_ota and int1_sc, are simulated from their extracted layout (capacitance
-only) in every testbench that holds them, and the other blocks from their schematics. The
-last column names the extracted cells of each row, because signoff's own record calls a
-testbench "schematic" while any cell in it is. The model rows come from the loop model,
-whose parameters came from block testbenches on those netlists at the same corner, and the
-decimator rows from the RTL and its routed netlist. `make results` writes the table from the
-last sign-off run's `build/signoff/iglisma/spec/values.csv`. The offset row shows
-mean - 3 sigma and mean + 3 sigma over its 30 samples. The overload row is held at tt and
-ss_cold only. model_sndr is below its row by analysis and stands in
-`signoff/pending` with its best figure (`doc/runs/model-sndr-attempt-1.md` to `-3.md`).
+only, parallel fingers merged, `ip/layout/extract.py`) in every testbench that holds them,
+and the other blocks from their schematics. The last column names the extracted cells of
+each row, because signoff's own record calls a testbench "schematic" while any cell in it
+is. The model rows come from the loop model, whose parameters came from block testbenches on
+those netlists at the same corner, and the decimator rows from the RTL and its routed
+netlist. `make results` writes the table from the last sign-off run's
+`build/signoff/iglisma/spec/values.csv`. The offset row shows mean - 3 sigma and
+mean + 3 sigma over its 30 samples. The overload row is held at tt and ss_cold only.
+model_sndr is below its row by analysis and stands in `signoff/pending` with its best
+figure (`doc/runs/model-sndr-attempt-1.md` to `-3.md`).
 
 Figures from `HOME=$(mktemp -d) CI=true bash .ci/run`; the last column says which netlist was simulated.
 
 | Row | Figure | Limit | tt | ss_cold | ss_hot | ff_hot | Unit | Netlist |
 |---|---|---|---|---|---|---|---|---|
-| ota1_gain | int1.gain_db | >= 60 | 76.56 | 76.63 | 74.78 | 75.2 | dB | int1_ota and int1_sc extracted, the rest schematic |
-| ota1_gain_stretch | int1.gain_db | >= 70 (stretch) | 76.56 | 76.63 | 74.78 | 75.2 | dB | int1_ota and int1_sc extracted, the rest schematic |
-| int1_pole | int1.pole_mhz | >= 80 | 166.7 | 167.9 | 144.1 | 162.8 | MHz | int1_ota and int1_sc extracted, the rest schematic |
-| int1_slew | int1.slew_v_per_us | >= 102 | 201 | 190.4 | 177.6 | 209.9 | V/us | int1_ota and int1_sc extracted, the rest schematic |
-| int1_switch_rc | int1.rc_mhz | >= 80 | 977.9 | 689.4 | 565.1 | 1181 | MHz | int1_ota and int1_sc extracted, the rest schematic |
-| int1_pm | int1.pm_deg | >= 60 | 84.14 | 87.16 | 88.17 | 82.5 | deg | int1_ota and int1_sc extracted, the rest schematic |
-| int1_cm_pm | int1.cm_pm_deg | >= 45 | 99.77 | 98.16 | 98.64 | 101.5 | deg | int1_ota and int1_sc extracted, the rest schematic |
-| offset | offset.offset_mv | >= -8 <= 8 (3sigma, 30 samples) | -3.768 to 3.776 |  |  |  | mV | int1_ota extracted, the rest schematic |
-| int2_pm | int2.pm_deg | >= 60 | 92.7 | 97.02 | 98.35 | 90.73 | deg | schematic |
+| ota1_gain | int1.gain_db | >= 60 | 76.56 | 76.63 | 74.78 | 75.19 | dB | int1_ota and int1_sc extracted, the rest schematic |
+| ota1_gain_stretch | int1.gain_db | >= 70 (stretch) | 76.56 | 76.63 | 74.78 | 75.19 | dB | int1_ota and int1_sc extracted, the rest schematic |
+| int1_pole | int1.pole_mhz | >= 80 | 166.5 | 167.7 | 143.9 | 162.5 | MHz | int1_ota and int1_sc extracted, the rest schematic |
+| int1_slew | int1.slew_v_per_us | >= 102 | 201.5 | 189.1 | 178.4 | 210.9 | V/us | int1_ota and int1_sc extracted, the rest schematic |
+| int1_switch_rc | int1.rc_mhz | >= 80 | 977.8 | 689.5 | 565 | 1181 | MHz | int1_ota and int1_sc extracted, the rest schematic |
+| int1_pm | int1.pm_deg | >= 60 | 83.64 | 86.63 | 87.75 | 82.02 | deg | int1_ota and int1_sc extracted, the rest schematic |
+| int1_cm_pm | int1.cm_pm_deg | >= 45 | 99.79 | 98.18 | 98.67 | 101.5 | deg | int1_ota and int1_sc extracted, the rest schematic |
+| offset | offset.offset_mv | >= -8 <= 8 (3sigma, 30 samples) | -4.423 to 4.15 |  |  |  | mV | int1_ota extracted, the rest schematic |
+| int2_pm | int2.pm_deg | >= 60 | 92.7 | 97 | 98.34 | 90.73 | deg | schematic |
 | int2_cm_pm | int2.cm_pm_deg | >= 45 | 89.02 | 91.03 | 90.19 | 87.68 | deg | schematic |
-| swing_int1 | swing.int1_peak_v | <= 1 | 0.6905 | 0.735 | 0.7572 | 0.8049 | V | int1_ota and int1_sc extracted, the rest schematic |
-| swing_int2 | swing.int2_peak_v | <= 1 | 0.3959 | 0.416 | 0.3982 | 0.512 | V | int1_ota and int1_sc extracted, the rest schematic |
-| gain_error | dcgain.gain_error_pct | >= -2 <= 2 | 0.4094 | 0.09541 | 0.04309 | 0.7233 | % | int1_ota and int1_sc extracted, the rest schematic |
-| transfer | ramp.inl_pct_fs | <= 1 | 0.396 |  |  |  | % FS | int1_ota and int1_sc extracted, the rest schematic |
-| power | power.power_mw | <= 8 | 5.953 |  |  |  | mW | int1_ota and int1_sc extracted, the rest schematic |
-| model_sndr | model.sndr_db | >= 60 | 59.86 | 60.01 | 59.86 | 60.13 | dB | model, with block figures from int1_ota and int1_sc extracted, the rest schematic |
-| model_sndr_stretch | model.sndr_db | >= 64 (stretch) | 59.86 | 60.01 | 59.86 | 60.13 | dB | model, with block figures from int1_ota and int1_sc extracted, the rest schematic |
-| model_gain_error | model.gain_error_pct | >= -2 <= 2 | 0.2444 | 0.0529 | 0.0306 | 0.4901 | % | model, with block figures from int1_ota and int1_sc extracted, the rest schematic |
-| model_agreement | agreement.int1_peak_err_pct | <= 10 | 0.5302 | 0.4284 | 0.4955 | 0.7779 | % | transistors against the model, int1_ota and int1_sc extracted, the rest schematic |
-| unity_clipping | model.unity_clip_count | >= 1 | 7376 | 6555 | 1.229e+04 | 7890 | cycles | model, with block figures from int1_ota and int1_sc extracted, the rest schematic |
-| unity_sndr_drop | model.unity_sndr_drop_db | >= 3 | 24.87 | 36.67 | 40.58 | 25.03 | dB | model, with block figures from int1_ota and int1_sc extracted, the rest schematic |
+| swing_int1 | swing.int1_peak_v | <= 1 | 0.7816 | 0.7354 | 0.7602 | 0.8335 | V | int1_ota and int1_sc extracted, the rest schematic |
+| swing_int2 | swing.int2_peak_v | <= 1 | 0.452 | 0.4052 | 0.4615 | 0.5977 | V | int1_ota and int1_sc extracted, the rest schematic |
+| gain_error | dcgain.gain_error_pct | >= -2 <= 2 | 0.4094 | 0.2001 | 0.09541 | 0.514 | % | int1_ota and int1_sc extracted, the rest schematic |
+| transfer | ramp.inl_pct_fs | <= 1 | 0.4217 |  |  |  | % FS | int1_ota and int1_sc extracted, the rest schematic |
+| power | power.power_mw | <= 8 | 5.906 |  |  |  | mW | int1_ota and int1_sc extracted, the rest schematic |
+| model_sndr | model.sndr_db | >= 60 | 59.95 | 59.78 | 59.91 | 59.96 | dB | model, with block figures from int1_ota and int1_sc extracted, the rest schematic |
+| model_sndr_stretch | model.sndr_db | >= 64 (stretch) | 59.95 | 59.78 | 59.91 | 59.96 | dB | model, with block figures from int1_ota and int1_sc extracted, the rest schematic |
+| model_gain_error | model.gain_error_pct | >= -2 <= 2 | 0.2334 | 0.0385 | 0.0193 | 0.4872 | % | model, with block figures from int1_ota and int1_sc extracted, the rest schematic |
+| model_agreement | agreement.int1_peak_err_pct | <= 10 | 0.789 | 0.6074 | 0.2156 | 0.8497 | % | transistors against the model, int1_ota and int1_sc extracted, the rest schematic |
+| unity_clipping | model.unity_clip_count | >= 1 | 7376 | 6555 | 1.229e+04 | 7878 | cycles | model, with block figures from int1_ota and int1_sc extracted, the rest schematic |
+| unity_sndr_drop | model.unity_sndr_drop_db | >= 3 | 24.76 | 36.73 | 40.41 | 24.78 | dB | model, with block figures from int1_ota and int1_sc extracted, the rest schematic |
 | decimator_bench | decimator.failures | <= 0 | 0 |  |  |  | mismatches | RTL in Icarus |
 | decimator_reset | decimator.unknown_outputs | <= 0 | 0 |  |  |  | bits | RTL in Icarus |
 | decimator_route | decimator_flow.violations | <= 0 | 0 |  |  |  | markers | OpenROAD flow, routed netlist |
 | decimator_setup | decimator_flow.setup_slack_ns | >= 0 | 9.635 |  |  |  | ns | OpenROAD flow, routed netlist |
 | decimator_hold | decimator_flow.hold_slack_ns | >= 0 | 0.113 |  |  |  | ns | OpenROAD flow, routed netlist |
-| int1_pm_p1 | int1.pm_p1_deg | >= 45 | 82.03 | 86.12 | 87.04 | 79.8 | deg | int1_ota and int1_sc extracted, the rest schematic |
+| int1_pm_p1 | int1.pm_p1_deg | >= 45 | 81.44 | 85.46 | 86.52 | 79.24 | deg | int1_ota and int1_sc extracted, the rest schematic |
 | int1_cm_pm_p1 | int1.cm_pm_p1_deg | >= 45 | 106.3 | 105.5 | 105.7 | 106.5 | deg | int1_ota and int1_sc extracted, the rest schematic |
-| int2_pm_p1 | int2.pm_p1_deg | >= 45 | 70.35 | 70.65 | 70.92 | 70.04 | deg | schematic |
+| int2_pm_p1 | int2.pm_p1_deg | >= 45 | 70.36 | 70.66 | 70.93 | 70.05 | deg | schematic |
 | int2_cm_pm_p1 | int2.cm_pm_p1_deg | >= 45 | 84.21 | 82.39 | 83.84 | 87.05 | deg | schematic |
 | overload_recovery | overload.recovery_cycles | <= 200 | 128 | 106 |  |  | cycles | int1_ota and int1_sc extracted, the rest schematic |
-| model_transfer | transfer.fraction_error | <= 0.001 | 0.0001274 | 0.0001532 | 0.0001518 | 0.0001842 |  | model against transistors, int1_ota and int1_sc extracted, the rest schematic |
-| clock_nonoverlap | clkgen.nonoverlap_ns | >= 0.8 <= 3 | 1.51 | 1.633 | 2.113 | 1.477 | ns | schematic |
+| model_transfer | transfer.fraction_error | <= 0.001 | 0.0001474 | 0.0002043 | 0.0001799 | 0.00019 |  | model against transistors, int1_ota and int1_sc extracted, the rest schematic |
+| clock_nonoverlap | clkgen.nonoverlap_ns | >= 0.8 <= 3 | 1.503 | 1.625 | 2.103 | 1.471 | ns | schematic |
 | comparator_delay | comparator.delay_ns | <= 6 | 1.439 | 1.595 | 2.033 | 1.38 | ns | schematic |
 | shifter_capture | lshift.capture_errors | <= 0 | 0 | 0 | 0 | 0 | bits | schematic |
 | shifter_setup | lshift.setup_ns | >= 0 | 12.87 | 12.83 | 12.78 | 12.87 | ns | schematic |
@@ -95,9 +96,9 @@ layout where the patch touches it, and reruns the check that the patch must fail
 | Fault | Slip | Check it must fail | Result |
 | --- | --- | --- | --- |
 | `bias_resistor` | the bias block's cascode resistor XRP at a tenth of its length, so VBPC sits about 58 mV below VBP | ota1_gain in `signoff/iglisma.toml` | caught: OTA1's gain falls to 51.0 dB (ss_hot) to 52.9 dB, against the 60 dB row |
-| `half_tail` | OTA1's tail device at half its width, in the schematic and the layout script | int1_slew in `signoff/iglisma.toml` | not caught: the extracted int1 still slews 102.70 V/us at ss_hot, just above the 102 V/us row, because the design has about 1.7 times the row's slew. It is a listed miss in `signoff/pending` |
+| `half_tail` | OTA1's tail device at half its width, in the schematic and the layout script | int1_slew in `signoff/iglisma.toml` | not caught: the extracted int1 still slews 102.81 V/us at ss_hot, just above the 102 V/us row, because the design has about 1.7 times the row's slew. It is a listed miss in `signoff/pending` |
 | `open_unit` | one Ci1 unit's top-plate via left out of the layout script | LVS in `signoff/int1.toml` | caught: the layout no longer matches the schematic |
-| `bias_long_resistor` | the bias block's cascode resistor XRP at three times its length, so VBPC sits 1.66 V below VBP and both OTAs lose the top of their swing | model_transfer in `signoff/iglisma.toml`, on the `transfer` testbench | caught: the model misses the int1 testbench's sagging transfer fraction by 0.00474 at ss_cold and 0.00439 at ss_hot (row 0.001; 0.00097 at tt and 0.00024 at ff_hot; 0.00013 to 0.00018 unpatched) |
+| `bias_long_resistor` | the bias block's cascode resistor XRP at three times its length, so VBPC sits 1.66 V below VBP and both OTAs lose the top of their swing | model_transfer in `signoff/iglisma.toml`, on the `transfer` testbench | caught: the model misses the int1 testbench's sagging transfer fraction by 0.00468 at ss_cold and 0.00436 at ss_hot (row 0.001; 0.00093 at tt and 0.00025 at ff_hot; 0.00015 to 0.00020 unpatched) |
 | `sinc3_narrow_integrators` | the decimator's integrators and combs one bit too narrow (15 bits) | decimator_bench in `signoff/iglisma.toml` | caught: 133 mismatched words |
 
 The figures are from the CI run named under Results.
@@ -115,7 +116,7 @@ signed off; `SIGNOFF OPEN` means every failure is on the list in
 
 | Command | What it does |
 | --- | --- |
-| `make run` | draws int1, converts one period of a -3 dBFS sine at 250 kHz on transistors at tt (int1 extracted) and plots the sinc2-decoded output and both integrator outputs to `build/run/converted_sine.png`, in about five minutes on one core |
+| `make run` | draws int1, converts one period of a -3 dBFS sine at 250 kHz on transistors at tt (int1 extracted) and plots the sinc2-decoded output and both integrator outputs to `build/run/converted_sine.png`, in about two and a half minutes on one core (145 s in a fresh clone on 2026-12-25, beside two other simulator runs) |
 | `make test` | runs what CI runs: the measurement tests (pytest), the int1 layout script and `signoff run` on every configuration in `signoff/` |
 | `make plots` | draws the datasheet's curves from the last sign-off run into `doc/plots` |
 | `make model-ratios` | the ideal loop's peak SNDR at the specification's capacitor ratios and at the two alternatives of the model_sndr attempts 2 and 3 |
@@ -124,15 +125,14 @@ signed off; `SIGNOFF OPEN` means every failure is on the list in
 | `make spectrum` | a 4198-cycle transistor record at tt and the SNDR of its last 4096 decisions, about three hours (`doc/runs/spectrum.md`) |
 
 CI calls `.ci/run`, which installs the Python packages, runs `make test` and
-prints `signoff/pending`. The CI run named under Results took 49 minutes on
-eight cores (2952 s), and its testbench and fault runs add up to 17,215 s of
-simulator time. That is more than the project's aims of 35 minutes and
-10,000 s, so a two-core machine needs about two and a half hours. The
-whole-modulator records (swing, dcgain, overload, ramp, power and the
-agreement record) take about two thirds of it, because each clock cycle of the
-transistor-level modulator with the extracted first integrator costs about
-2.7 s under full load. `doc/runs/ci-time.md` records where the time goes,
-before and after the testbenches were made cheaper.
+prints `signoff/pending`. The CI run named under Results took 21 minutes on
+eight cores (1276 s), and its testbench and fault runs add up to 8326 s of
+simulator time, inside the project's aims of 35 minutes and 10,000 s, so a
+two-core machine needs about 75 minutes. The whole-modulator records (swing,
+dcgain, overload, ramp, power and the agreement record) take about two
+thirds of it, each clock cycle of the transistor-level modulator costing
+about 1.3 s. `doc/runs/ci-time.md` records where the time goes, before and
+after the testbenches and the extraction were made cheaper.
 
 ## Top cell
 

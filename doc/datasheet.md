@@ -53,24 +53,25 @@ Every row of the specification is judged at four corners. IREF is held at
 The table in the README, `Results`, gives every row of the specification at
 every corner, with the run that made it and the netlist it was simulated on:
 the first integrator's two cells are extracted from their layout
-(capacitance only) and the other blocks are simulated from their schematics.
+(capacitance only, each transistor's parallel fingers merged) and the other
+blocks are simulated from their schematics.
 `make results` writes it from the last sign-off run. The main figures of
-that run (CI's script on a clean clone of commit 8b2b6f3, 2026-12-24) are
+that run (CI's script on a clean clone of commit 4842c83, 2026-12-25) are
 these, the range being over the four corners.
 
 | Figure | Value | Source |
 | --- | --- | --- |
-| peak SNDR in the 250 kHz band, worst of nominal and +-3% coefficients | 59.86 dB (tt, ss_hot) to 60.14 dB (ff_hot), below the 60 dB row at two corners | model, block figures from each corner |
-| peak SNDR, nominal coefficients | 60.28 to 60.58 dB | model |
-| gain error, sinc2-decoded +-0.5 V against 1.0 V | 0.04% to 0.72% | transistors, int1 extracted |
-| gain error, the same on the model, worst of +-3% coefficients | 0.03% to 0.49% | model, with the phase 1 kick |
-| integrator peaks at 0.6 V, 250 kHz, four signal periods (x1, x2) | 0.69 to 0.80 V, 0.40 to 0.51 V | transistors, int1 extracted |
+| peak SNDR in the 250 kHz band, worst of nominal and +-3% coefficients | 59.78 dB (ss_cold) to 59.96 dB (ff_hot), below the 60 dB row at every corner | model, block figures from each corner |
+| peak SNDR, nominal coefficients | 60.20 to 60.69 dB | model |
+| gain error, sinc2-decoded +-0.5 V against 1.0 V | 0.10% to 0.51% | transistors, int1 extracted |
+| gain error, the same on the model, worst of +-3% coefficients | 0.02% to 0.49% | model, with the phase 1 kick |
+| integrator peaks at 0.6 V, 250 kHz, four signal periods (x1, x2) | 0.74 to 0.83 V, 0.41 to 0.60 V | transistors, int1 extracted |
 | integrator peaks at 0.6 V, 250 kHz, 65536 cycles (x1, x2) | 0.84 V, 0.60 to 0.61 V | model |
-| ramp deviation from its best-fit line, +-0.6 V, tt | 0.40% of full scale | transistors, int1 extracted |
-| input offset, mean +- 3 sigma of 30 samples, tt | -3.8 to 3.8 mV | transistors, OTA1 extracted |
+| ramp deviation from its best-fit line, +-0.6 V, tt | 0.42% of full scale | transistors, int1 extracted |
+| input offset, mean +- 3 sigma of 30 samples, tt | -4.4 to 4.2 mV | transistors, OTA1 extracted |
 | recovery from 40 cycles at 1.2 times full scale (tt, ss_cold) | 128 and 106 cycles | transistors, int1 extracted |
-| supply power, converting, tt | 5.95 mW | transistors, int1 extracted |
-| model against transistors, x1 peak over one signal period | 0.43% to 0.78% | transistors replayed on the model |
+| supply power, converting, tt | 5.91 mW | transistors, int1 extracted |
+| model against transistors, x1 peak over one signal period | 0.22% to 0.85% | transistors replayed on the model |
 | decimator timing, 5% derate | setup slack 9.64 ns (slow), hold slack 0.11 ns (fast), no routing violation | OpenROAD flow |
 
 The four-period swing figures move by several percent with the window that
@@ -83,39 +84,39 @@ netlist or view was simulated):
 
 | Row | Figure | Limit | tt | ss_cold | ss_hot | ff_hot | Unit | Netlist |
 |---|---|---|---|---|---|---|---|---|
-| ota1_gain | int1.gain_db | >= 60 | 76.56 | 76.63 | 74.78 | 75.2 | dB | int1_ota and int1_sc extracted, the rest schematic |
-| ota1_gain_stretch | int1.gain_db | >= 70 (stretch) | 76.56 | 76.63 | 74.78 | 75.2 | dB | int1_ota and int1_sc extracted, the rest schematic |
-| int1_pole | int1.pole_mhz | >= 80 | 166.7 | 167.9 | 144.1 | 162.8 | MHz | int1_ota and int1_sc extracted, the rest schematic |
-| int1_slew | int1.slew_v_per_us | >= 102 | 201 | 190.4 | 177.6 | 209.9 | V/us | int1_ota and int1_sc extracted, the rest schematic |
-| int1_switch_rc | int1.rc_mhz | >= 80 | 977.9 | 689.4 | 565.1 | 1181 | MHz | int1_ota and int1_sc extracted, the rest schematic |
-| int1_pm | int1.pm_deg | >= 60 | 84.14 | 87.16 | 88.17 | 82.5 | deg | int1_ota and int1_sc extracted, the rest schematic |
-| int1_cm_pm | int1.cm_pm_deg | >= 45 | 99.77 | 98.16 | 98.64 | 101.5 | deg | int1_ota and int1_sc extracted, the rest schematic |
-| offset | offset.offset_mv | >= -8 <= 8 (3sigma, 30 samples) | -3.768 to 3.776 |  |  |  | mV | int1_ota extracted, the rest schematic |
-| int2_pm | int2.pm_deg | >= 60 | 92.7 | 97.02 | 98.35 | 90.73 | deg | schematic |
+| ota1_gain | int1.gain_db | >= 60 | 76.56 | 76.63 | 74.78 | 75.19 | dB | int1_ota and int1_sc extracted, the rest schematic |
+| ota1_gain_stretch | int1.gain_db | >= 70 (stretch) | 76.56 | 76.63 | 74.78 | 75.19 | dB | int1_ota and int1_sc extracted, the rest schematic |
+| int1_pole | int1.pole_mhz | >= 80 | 166.5 | 167.7 | 143.9 | 162.5 | MHz | int1_ota and int1_sc extracted, the rest schematic |
+| int1_slew | int1.slew_v_per_us | >= 102 | 201.5 | 189.1 | 178.4 | 210.9 | V/us | int1_ota and int1_sc extracted, the rest schematic |
+| int1_switch_rc | int1.rc_mhz | >= 80 | 977.8 | 689.5 | 565 | 1181 | MHz | int1_ota and int1_sc extracted, the rest schematic |
+| int1_pm | int1.pm_deg | >= 60 | 83.64 | 86.63 | 87.75 | 82.02 | deg | int1_ota and int1_sc extracted, the rest schematic |
+| int1_cm_pm | int1.cm_pm_deg | >= 45 | 99.79 | 98.18 | 98.67 | 101.5 | deg | int1_ota and int1_sc extracted, the rest schematic |
+| offset | offset.offset_mv | >= -8 <= 8 (3sigma, 30 samples) | -4.423 to 4.15 |  |  |  | mV | int1_ota extracted, the rest schematic |
+| int2_pm | int2.pm_deg | >= 60 | 92.7 | 97 | 98.34 | 90.73 | deg | schematic |
 | int2_cm_pm | int2.cm_pm_deg | >= 45 | 89.02 | 91.03 | 90.19 | 87.68 | deg | schematic |
-| swing_int1 | swing.int1_peak_v | <= 1 | 0.6905 | 0.735 | 0.7572 | 0.8049 | V | int1_ota and int1_sc extracted, the rest schematic |
-| swing_int2 | swing.int2_peak_v | <= 1 | 0.3959 | 0.416 | 0.3982 | 0.512 | V | int1_ota and int1_sc extracted, the rest schematic |
-| gain_error | dcgain.gain_error_pct | >= -2 <= 2 | 0.4094 | 0.09541 | 0.04309 | 0.7233 | % | int1_ota and int1_sc extracted, the rest schematic |
-| transfer | ramp.inl_pct_fs | <= 1 | 0.396 |  |  |  | % FS | int1_ota and int1_sc extracted, the rest schematic |
-| power | power.power_mw | <= 8 | 5.953 |  |  |  | mW | int1_ota and int1_sc extracted, the rest schematic |
-| model_sndr | model.sndr_db | >= 60 | 59.86 | 60.01 | 59.86 | 60.13 | dB | model, with block figures from int1_ota and int1_sc extracted, the rest schematic |
-| model_sndr_stretch | model.sndr_db | >= 64 (stretch) | 59.86 | 60.01 | 59.86 | 60.13 | dB | model, with block figures from int1_ota and int1_sc extracted, the rest schematic |
-| model_gain_error | model.gain_error_pct | >= -2 <= 2 | 0.2444 | 0.0529 | 0.0306 | 0.4901 | % | model, with block figures from int1_ota and int1_sc extracted, the rest schematic |
-| model_agreement | agreement.int1_peak_err_pct | <= 10 | 0.5302 | 0.4284 | 0.4955 | 0.7779 | % | transistors against the model, int1_ota and int1_sc extracted, the rest schematic |
-| unity_clipping | model.unity_clip_count | >= 1 | 7376 | 6555 | 1.229e+04 | 7890 | cycles | model, with block figures from int1_ota and int1_sc extracted, the rest schematic |
-| unity_sndr_drop | model.unity_sndr_drop_db | >= 3 | 24.87 | 36.67 | 40.58 | 25.03 | dB | model, with block figures from int1_ota and int1_sc extracted, the rest schematic |
+| swing_int1 | swing.int1_peak_v | <= 1 | 0.7816 | 0.7354 | 0.7602 | 0.8335 | V | int1_ota and int1_sc extracted, the rest schematic |
+| swing_int2 | swing.int2_peak_v | <= 1 | 0.452 | 0.4052 | 0.4615 | 0.5977 | V | int1_ota and int1_sc extracted, the rest schematic |
+| gain_error | dcgain.gain_error_pct | >= -2 <= 2 | 0.4094 | 0.2001 | 0.09541 | 0.514 | % | int1_ota and int1_sc extracted, the rest schematic |
+| transfer | ramp.inl_pct_fs | <= 1 | 0.4217 |  |  |  | % FS | int1_ota and int1_sc extracted, the rest schematic |
+| power | power.power_mw | <= 8 | 5.906 |  |  |  | mW | int1_ota and int1_sc extracted, the rest schematic |
+| model_sndr | model.sndr_db | >= 60 | 59.95 | 59.78 | 59.91 | 59.96 | dB | model, with block figures from int1_ota and int1_sc extracted, the rest schematic |
+| model_sndr_stretch | model.sndr_db | >= 64 (stretch) | 59.95 | 59.78 | 59.91 | 59.96 | dB | model, with block figures from int1_ota and int1_sc extracted, the rest schematic |
+| model_gain_error | model.gain_error_pct | >= -2 <= 2 | 0.2334 | 0.0385 | 0.0193 | 0.4872 | % | model, with block figures from int1_ota and int1_sc extracted, the rest schematic |
+| model_agreement | agreement.int1_peak_err_pct | <= 10 | 0.789 | 0.6074 | 0.2156 | 0.8497 | % | transistors against the model, int1_ota and int1_sc extracted, the rest schematic |
+| unity_clipping | model.unity_clip_count | >= 1 | 7376 | 6555 | 1.229e+04 | 7878 | cycles | model, with block figures from int1_ota and int1_sc extracted, the rest schematic |
+| unity_sndr_drop | model.unity_sndr_drop_db | >= 3 | 24.76 | 36.73 | 40.41 | 24.78 | dB | model, with block figures from int1_ota and int1_sc extracted, the rest schematic |
 | decimator_bench | decimator.failures | <= 0 | 0 |  |  |  | mismatches | RTL in Icarus |
 | decimator_reset | decimator.unknown_outputs | <= 0 | 0 |  |  |  | bits | RTL in Icarus |
 | decimator_route | decimator_flow.violations | <= 0 | 0 |  |  |  | markers | OpenROAD flow, routed netlist |
 | decimator_setup | decimator_flow.setup_slack_ns | >= 0 | 9.635 |  |  |  | ns | OpenROAD flow, routed netlist |
 | decimator_hold | decimator_flow.hold_slack_ns | >= 0 | 0.113 |  |  |  | ns | OpenROAD flow, routed netlist |
-| int1_pm_p1 | int1.pm_p1_deg | >= 45 | 82.03 | 86.12 | 87.04 | 79.8 | deg | int1_ota and int1_sc extracted, the rest schematic |
+| int1_pm_p1 | int1.pm_p1_deg | >= 45 | 81.44 | 85.46 | 86.52 | 79.24 | deg | int1_ota and int1_sc extracted, the rest schematic |
 | int1_cm_pm_p1 | int1.cm_pm_p1_deg | >= 45 | 106.3 | 105.5 | 105.7 | 106.5 | deg | int1_ota and int1_sc extracted, the rest schematic |
-| int2_pm_p1 | int2.pm_p1_deg | >= 45 | 70.35 | 70.65 | 70.92 | 70.04 | deg | schematic |
+| int2_pm_p1 | int2.pm_p1_deg | >= 45 | 70.36 | 70.66 | 70.93 | 70.05 | deg | schematic |
 | int2_cm_pm_p1 | int2.cm_pm_p1_deg | >= 45 | 84.21 | 82.39 | 83.84 | 87.05 | deg | schematic |
 | overload_recovery | overload.recovery_cycles | <= 200 | 128 | 106 |  |  | cycles | int1_ota and int1_sc extracted, the rest schematic |
-| model_transfer | transfer.fraction_error | <= 0.001 | 0.0001274 | 0.0001532 | 0.0001518 | 0.0001842 |  | model against transistors, int1_ota and int1_sc extracted, the rest schematic |
-| clock_nonoverlap | clkgen.nonoverlap_ns | >= 0.8 <= 3 | 1.51 | 1.633 | 2.113 | 1.477 | ns | schematic |
+| model_transfer | transfer.fraction_error | <= 0.001 | 0.0001474 | 0.0002043 | 0.0001799 | 0.00019 |  | model against transistors, int1_ota and int1_sc extracted, the rest schematic |
+| clock_nonoverlap | clkgen.nonoverlap_ns | >= 0.8 <= 3 | 1.503 | 1.625 | 2.103 | 1.471 | ns | schematic |
 | comparator_delay | comparator.delay_ns | <= 6 | 1.439 | 1.595 | 2.033 | 1.38 | ns | schematic |
 | shifter_capture | lshift.capture_errors | <= 0 | 0 | 0 | 0 | 0 | bits | schematic |
 | shifter_setup | lshift.setup_ns | >= 0 | 12.87 | 12.83 | 12.78 | 12.87 | ns | schematic |
@@ -185,8 +186,9 @@ reset are incomplete.
 
 `model/iglisma.sv` steps the loop one clock cycle at a time in real numbers,
 and the `model` testbench runs it at each corner with parameters taken from
-that corner's own block testbenches: OTA gain, loop-gain crossover, slew and
-switch time constant from the int1 and int2 testbenches, OTA1's systematic
+that corner's own block testbenches: OTA gain and loop-gain crossover from
+the int1 and int2 testbenches, slew and switch time constant from the int1
+testbench (OTA2's stand in as ideal, design review R4-4), OTA1's systematic
 offset, the OTAs' output ranges and OTA1's noise from a DC servo, and a1, c2
 and a2 from the netlist, with the kit's cmim value at the corner. OTA1's noise
 is an estimate from a noise analysis at the held operating point, because

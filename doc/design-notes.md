@@ -139,8 +139,10 @@ Figures are from schematic simulation unless a note says otherwise.
   made every whole-modulator cycle about 13% slower to simulate. Without it
   the skew is 0.041 to 0.061 ns over the four corners (0.023 to 0.045 ns
   with it), the non-overlap moves by under 0.01 ns, and the generator draws
-  about 9 uA less. The modulator figures before and after stand in
-  `doc/runs/ci-time.md`.
+  about 9 uA less. On a DC record at ff_hot the larger skew takes about
+  0.19 mV off the phase 1 kick and 0.08% off the gain error
+  (`doc/runs/gain-error.md`); the modulator figures before and after stand
+  in `doc/runs/ci-time.md`.
 - `<` and `>` in `.control` lines are taken as redirection. The testbench
   uses `lt`, `gt` and `le`.
 

@@ -10,6 +10,84 @@ sign-off run's folders. Each ngspice run uses one thread.
 
 ## After
 
+CI's script on a clean clone of commit 4842c83, beside ../shared, with an empty
+HOME and CI=true, on the eight cores of the development machine on 2026-12-25
+with nothing else running:
+
+    HOME=$(mktemp -d) CI=true bash .ci/run
+
+It exited 0 after 1276 s (21.3 minutes). `signoff/iglisma.toml` ended
+`SIGNOFF OPEN` (model_sndr and the half_tail listed miss) after 1084 s of rows
+and 131 s of faults, and `signoff/int1.toml` ended `SIGNOFF PASS`. The sum of
+every testbench and fault run is 8326 s, inside the 10,000 s budget, so a
+two-core machine needs about 8326 / 2 s plus the set-up, about 75 minutes.
+Every run took less than a third of its time-out: the longest, the ramp
+record, 647 s of 45 minutes, the swing records 496 s at most of 45, the power
+record 148 s of 30.
+
+Configuration `iglisma`
+
+| Testbench | Runs | Seconds by run | Sum (s) |
+| --- | --- | --- | --- |
+| swing | 4 | tt 477, ss_cold 479, ss_hot 452, ff_hot 496 | 1904 |
+| dcgain | 4 | tt 368, ss_cold 380, ss_hot 352, ff_hot 388 | 1487 |
+| agreement | 4 | tt 269, ss_cold 276, ss_hot 237, ff_hot 270 | 1052 |
+| overload | 2 | tt 431, ss_cold 435 | 866 |
+| ramp | 1 | tt 647 | 647 |
+| model | 4 | tt 116, ss_cold 131, ss_hot 99, ff_hot 121 | 467 |
+| transfer | 4 | tt 64, ss_cold 74, ss_hot 52, ff_hot 67 | 258 |
+| offset | 30 | 7 to 9 over 30 runs | 229 |
+| int1 | 4 | tt 39, ss_cold 44, ss_hot 33, ff_hot 42 | 158 |
+| clkgen | 4 | tt 39, ss_cold 39, ss_hot 36, ff_hot 39 | 154 |
+| power | 1 | tt 148 | 148 |
+| decimator_flow | 1 | tt 145 | 145 |
+| int2 | 4 | tt 28, ss_cold 32, ss_hot 22, ff_hot 28 | 110 |
+| comparator | 4 | tt 18, ss_cold 20, ss_hot 19, ff_hot 21 | 77 |
+| lshift | 4 | tt 6, ss_cold 7, ss_hot 6, ff_hot 6 | 25 |
+| decimator | 1 | tt 13 | 13 |
+| all testbenches | | | 7742 |
+
+| Fault | Runs | Seconds by run | Sum (s) |
+| --- | --- | --- | --- |
+| bias_long_resistor | 4 | transfer tt 61, transfer ss_cold 65, transfer ss_hot 52, transfer ff_hot 61 | 241 |
+| bias_resistor | 4 | int1 tt 40, int1 ss_cold 46, int1 ss_hot 34, int1 ff_hot 42 | 163 |
+| half_tail | 4 | int1 tt 43, int1 ss_cold 48, int1 ss_hot 34, int1 ff_hot 42 | 167 |
+| sinc3_narrow_integrators | 1 | decimator tt 12 | 12 |
+| all faults | | | 582 |
+
+Configuration `int1`
+
+| Testbench | Runs | Seconds by run | Sum (s) |
+| --- | --- | --- | --- |
+| ota1 | 3 | tt 1, ss_hot 0, ff_hot 1 | 2 |
+| all testbenches | | | 2 |
+
+| Fault | Runs | Seconds by run | Sum (s) |
+| --- | --- | --- | --- |
+| open_unit | 0 | none | 0 |
+| all faults | | | 0 |
+
+Sum of every testbench and fault run: 8326 s
+
+## What changed in the second step
+
+| Change | Where | Time, before and after |
+| --- | --- | --- |
+| int1_ota and int1_sc come from `ip/layout/extract.py`: Magic's extraction with the same capacitance, each transistor's parallel fingers written as one device of ng fingers (180 transistor models for int1 become 47) | every testbench that holds int1 | a whole-modulator cycle about 40% cheaper; the int1 testbench 90 to 105 s to 33 to 44 s |
+| the loop model runs in Verilator, with the same bits as in Icarus | model, transfer, agreement | the model's own time at a corner 270 s to about 15 s |
+| the output-range search steps 300 mV until the gain has fallen, then 100 mV over the last coarse step | inside model, transfer, agreement | 50 to 60 s to about 10 s |
+| the clock generator's drivers lose their cross-coupled pairs (24 transistors) | every testbench with the clock generator | a whole-modulator cycle about 13% cheaper |
+| VDD gets 100 pF behind 1 Ohm in the whole-modulator harness | whole-modulator records | about 4% dearer; it keeps the records at ss_cold and tt from stopping on a too-small time step |
+
+With these, swing took 452 to 496 s a corner in place of 900 to 964, dcgain
+352 to 388 in place of 753 to 781, ramp 647 in place of 1120, and the model
+testbench 99 to 131 in place of 395 to 474. The faults, each of which reruns
+the int1 or transfer testbench at four corners, took 582 s in place of 1615.
+The design notes give each change its reasons (`doc/design-notes.md`: First
+integrator layout, Clock generator, Whole modulator, Loop model).
+
+## First step, commit 8b2b6f3
+
 CI's script on a clean clone of commit 8b2b6f3, beside ../shared, with an empty
 HOME and CI=true, on the eight cores of the development machine on 2026-12-24
 with nothing else running:
@@ -119,7 +197,7 @@ Sum of every testbench and fault run: 44076 s
 The clean-clone CI runs of the same testbenches took 3910 s (commit 0f5f187)
 and 4484 s (commit 3bac260) of wall time; their run-time sums were not taken.
 
-## What changed
+## What changed in the first step
 
 | Testbench | Change | Time a run, before and after |
 | --- | --- | --- |
@@ -146,116 +224,116 @@ reltol 1e-5 (`doc/design-notes.md`, Whole modulator).
 
 The before figures are those of the run under Before (with the three model
 testbenches from their `signoff sim` run), the after figures those of the CI
-run on 8b2b6f3. int1_ota and int1_sc are extracted in both.
+run on 4842c83. int1_ota and int1_sc are extracted in both.
 
-Before figures from `signoff run on 679309b`, after figures from `CI on 8b2b6f3`.
+Before figures from `signoff run on 679309b`, after figures from `CI on 4842c83`.
 
 | Row | Figure | Limit | Corner | Before | After | Change | Unit |
 |---|---|---|---|---|---|---|---|
 | ota1_gain | int1.gain_db | >= 60 | tt | 76.56 | 76.56 | +0.0 % | dB |
 | ota1_gain | int1.gain_db | >= 60 | ss_cold | 76.64 | 76.63 | -0.0 % | dB |
 | ota1_gain | int1.gain_db | >= 60 | ss_hot | 74.79 | 74.78 | -0.0 % | dB |
-| ota1_gain | int1.gain_db | >= 60 | ff_hot | 75.19 | 75.2 | +0.0 % | dB |
+| ota1_gain | int1.gain_db | >= 60 | ff_hot | 75.19 | 75.19 | +0.0 % | dB |
 | ota1_gain_stretch | int1.gain_db | >= 70 | tt | 76.56 | 76.56 | +0.0 % | dB |
 | ota1_gain_stretch | int1.gain_db | >= 70 | ss_cold | 76.64 | 76.63 | -0.0 % | dB |
 | ota1_gain_stretch | int1.gain_db | >= 70 | ss_hot | 74.79 | 74.78 | -0.0 % | dB |
-| ota1_gain_stretch | int1.gain_db | >= 70 | ff_hot | 75.19 | 75.2 | +0.0 % | dB |
-| int1_pole | int1.pole_mhz | >= 80 | tt | 166.7 | 166.7 | +0.0 % | MHz |
-| int1_pole | int1.pole_mhz | >= 80 | ss_cold | 167.9 | 167.9 | +0.0 % | MHz |
-| int1_pole | int1.pole_mhz | >= 80 | ss_hot | 144 | 144.1 | +0.0 % | MHz |
-| int1_pole | int1.pole_mhz | >= 80 | ff_hot | 162.7 | 162.8 | +0.0 % | MHz |
-| int1_slew | int1.slew_v_per_us | >= 102 | tt | 200.6 | 201 | +0.2 % | V/us |
-| int1_slew | int1.slew_v_per_us | >= 102 | ss_cold | 188 | 190.4 | +1.3 % | V/us |
-| int1_slew | int1.slew_v_per_us | >= 102 | ss_hot | 175.4 | 177.6 | +1.2 % | V/us |
-| int1_slew | int1.slew_v_per_us | >= 102 | ff_hot | 207.4 | 209.9 | +1.2 % | V/us |
-| int1_switch_rc | int1.rc_mhz | >= 80 | tt | 979.1 | 977.9 | -0.1 % | MHz |
-| int1_switch_rc | int1.rc_mhz | >= 80 | ss_cold | 691.1 | 689.4 | -0.3 % | MHz |
-| int1_switch_rc | int1.rc_mhz | >= 80 | ss_hot | 566.4 | 565.1 | -0.2 % | MHz |
+| ota1_gain_stretch | int1.gain_db | >= 70 | ff_hot | 75.19 | 75.19 | +0.0 % | dB |
+| int1_pole | int1.pole_mhz | >= 80 | tt | 166.7 | 166.5 | -0.1 % | MHz |
+| int1_pole | int1.pole_mhz | >= 80 | ss_cold | 167.9 | 167.7 | -0.1 % | MHz |
+| int1_pole | int1.pole_mhz | >= 80 | ss_hot | 144 | 143.9 | -0.1 % | MHz |
+| int1_pole | int1.pole_mhz | >= 80 | ff_hot | 162.7 | 162.5 | -0.1 % | MHz |
+| int1_slew | int1.slew_v_per_us | >= 102 | tt | 200.6 | 201.5 | +0.4 % | V/us |
+| int1_slew | int1.slew_v_per_us | >= 102 | ss_cold | 188 | 189.1 | +0.6 % | V/us |
+| int1_slew | int1.slew_v_per_us | >= 102 | ss_hot | 175.4 | 178.4 | +1.7 % | V/us |
+| int1_slew | int1.slew_v_per_us | >= 102 | ff_hot | 207.4 | 210.9 | +1.7 % | V/us |
+| int1_switch_rc | int1.rc_mhz | >= 80 | tt | 979.1 | 977.8 | -0.1 % | MHz |
+| int1_switch_rc | int1.rc_mhz | >= 80 | ss_cold | 691.1 | 689.5 | -0.2 % | MHz |
+| int1_switch_rc | int1.rc_mhz | >= 80 | ss_hot | 566.4 | 565 | -0.3 % | MHz |
 | int1_switch_rc | int1.rc_mhz | >= 80 | ff_hot | 1182 | 1181 | -0.1 % | MHz |
-| int1_pm | int1.pm_deg | >= 60 | tt | 84.13 | 84.14 | +0.0 % | deg |
-| int1_pm | int1.pm_deg | >= 60 | ss_cold | 87.14 | 87.16 | +0.0 % | deg |
-| int1_pm | int1.pm_deg | >= 60 | ss_hot | 88.15 | 88.17 | +0.0 % | deg |
-| int1_pm | int1.pm_deg | >= 60 | ff_hot | 82.5 | 82.5 | +0.0 % | deg |
-| int1_cm_pm | int1.cm_pm_deg | >= 45 | tt | 92.02 | 99.77 | +8.4 % (over a tenth of the margin) | deg |
-| int1_cm_pm | int1.cm_pm_deg | >= 45 | ss_cold | 91.25 | 98.16 | +7.6 % (over a tenth of the margin) | deg |
-| int1_cm_pm | int1.cm_pm_deg | >= 45 | ss_hot | 91.59 | 98.64 | +7.7 % (over a tenth of the margin) | deg |
+| int1_pm | int1.pm_deg | >= 60 | tt | 84.13 | 83.64 | -0.6 % | deg |
+| int1_pm | int1.pm_deg | >= 60 | ss_cold | 87.14 | 86.63 | -0.6 % | deg |
+| int1_pm | int1.pm_deg | >= 60 | ss_hot | 88.15 | 87.75 | -0.5 % | deg |
+| int1_pm | int1.pm_deg | >= 60 | ff_hot | 82.5 | 82.02 | -0.6 % | deg |
+| int1_cm_pm | int1.cm_pm_deg | >= 45 | tt | 92.02 | 99.79 | +8.4 % (over a tenth of the margin) | deg |
+| int1_cm_pm | int1.cm_pm_deg | >= 45 | ss_cold | 91.25 | 98.18 | +7.6 % (over a tenth of the margin) | deg |
+| int1_cm_pm | int1.cm_pm_deg | >= 45 | ss_hot | 91.59 | 98.67 | +7.7 % (over a tenth of the margin) | deg |
 | int1_cm_pm | int1.cm_pm_deg | >= 45 | ff_hot | 93.29 | 101.5 | +8.8 % (over a tenth of the margin) | deg |
-| offset | offset.offset_mv | >= -8 <= 8 (3sigma, 30 samples) | tt | -3.768 to 3.775 | -3.768 to 3.776 |  | mV |
+| offset | offset.offset_mv | >= -8 <= 8 (3sigma, 30 samples) | tt | -3.768 to 3.775 | -4.423 to 4.15 |  (over a tenth of the margin) | mV |
 | int2_pm | int2.pm_deg | >= 60 | tt | 92.71 | 92.7 | -0.0 % | deg |
-| int2_pm | int2.pm_deg | >= 60 | ss_cold | 97.03 | 97.02 | -0.0 % | deg |
-| int2_pm | int2.pm_deg | >= 60 | ss_hot | 98.36 | 98.35 | -0.0 % | deg |
+| int2_pm | int2.pm_deg | >= 60 | ss_cold | 97.03 | 97 | -0.0 % | deg |
+| int2_pm | int2.pm_deg | >= 60 | ss_hot | 98.36 | 98.34 | -0.0 % | deg |
 | int2_pm | int2.pm_deg | >= 60 | ff_hot | 90.74 | 90.73 | -0.0 % | deg |
 | int2_cm_pm | int2.cm_pm_deg | >= 45 | tt | 90.91 | 89.02 | -2.1 % | deg |
 | int2_cm_pm | int2.cm_pm_deg | >= 45 | ss_cold | 92.36 | 91.03 | -1.4 % | deg |
 | int2_cm_pm | int2.cm_pm_deg | >= 45 | ss_hot | 92.78 | 90.19 | -2.8 % | deg |
 | int2_cm_pm | int2.cm_pm_deg | >= 45 | ff_hot | 90.59 | 87.68 | -3.2 % | deg |
-| swing_int1 | swing.int1_peak_v | <= 1 | tt | 0.7818 | 0.6905 | -11.7 % (over a tenth of the margin) | V |
-| swing_int1 | swing.int1_peak_v | <= 1 | ss_cold | 0.7187 | 0.735 | +2.3 % | V |
-| swing_int1 | swing.int1_peak_v | <= 1 | ss_hot | 0.7632 | 0.7572 | -0.8 % | V |
-| swing_int1 | swing.int1_peak_v | <= 1 | ff_hot | 0.7602 | 0.8049 | +5.9 % (over a tenth of the margin) | V |
-| swing_int2 | swing.int2_peak_v | <= 1 | tt | 0.4563 | 0.3959 | -13.2 % (over a tenth of the margin) | V |
-| swing_int2 | swing.int2_peak_v | <= 1 | ss_cold | 0.3956 | 0.416 | +5.1 % | V |
-| swing_int2 | swing.int2_peak_v | <= 1 | ss_hot | 0.4648 | 0.3982 | -14.3 % (over a tenth of the margin) | V |
-| swing_int2 | swing.int2_peak_v | <= 1 | ff_hot | 0.4375 | 0.512 | +17.0 % (over a tenth of the margin) | V |
+| swing_int1 | swing.int1_peak_v | <= 1 | tt | 0.7818 | 0.7816 | -0.0 % | V |
+| swing_int1 | swing.int1_peak_v | <= 1 | ss_cold | 0.7187 | 0.7354 | +2.3 % | V |
+| swing_int1 | swing.int1_peak_v | <= 1 | ss_hot | 0.7632 | 0.7602 | -0.4 % | V |
+| swing_int1 | swing.int1_peak_v | <= 1 | ff_hot | 0.7602 | 0.8335 | +9.6 % (over a tenth of the margin) | V |
+| swing_int2 | swing.int2_peak_v | <= 1 | tt | 0.4563 | 0.452 | -0.9 % | V |
+| swing_int2 | swing.int2_peak_v | <= 1 | ss_cold | 0.3956 | 0.4052 | +2.4 % | V |
+| swing_int2 | swing.int2_peak_v | <= 1 | ss_hot | 0.4648 | 0.4615 | -0.7 % | V |
+| swing_int2 | swing.int2_peak_v | <= 1 | ff_hot | 0.4375 | 0.5977 | +36.6 % (over a tenth of the margin) | V |
 | gain_error | dcgain.gain_error_pct | >= -2 <= 2 | tt | 0.3047 | 0.4094 | +34.3 % | % |
-| gain_error | dcgain.gain_error_pct | >= -2 <= 2 | ss_cold | -0.009234 | 0.09541 | -1133.3 % | % |
-| gain_error | dcgain.gain_error_pct | >= -2 <= 2 | ss_hot | 0.1477 | 0.04309 | -70.8 % | % |
-| gain_error | dcgain.gain_error_pct | >= -2 <= 2 | ff_hot | 0.671 | 0.7233 | +7.8 % | % |
-| transfer | ramp.inl_pct_fs | <= 1 | tt | 0.4032 | 0.396 | -1.8 % | % FS |
-| power | power.power_mw | <= 8 | tt | 5.903 | 5.953 | +0.8 % | mW |
-| model_sndr | model.sndr_db | >= 60 | tt | 59.84 | 59.86 | +0.0 % | dB |
-| model_sndr | model.sndr_db | >= 60 | ss_cold | 60.08 | 60.01 | -0.1 % (over a tenth of the margin) | dB |
-| model_sndr | model.sndr_db | >= 60 | ss_hot | 59.85 | 59.86 | +0.0 % | dB |
-| model_sndr | model.sndr_db | >= 60 | ff_hot | 59.98 | 60.13 | +0.3 % (over a tenth of the margin) | dB |
-| model_sndr_stretch | model.sndr_db | >= 64 | tt | 59.84 | 59.86 | +0.0 % | dB |
-| model_sndr_stretch | model.sndr_db | >= 64 | ss_cold | 60.08 | 60.01 | -0.1 % | dB |
-| model_sndr_stretch | model.sndr_db | >= 64 | ss_hot | 59.85 | 59.86 | +0.0 % | dB |
-| model_sndr_stretch | model.sndr_db | >= 64 | ff_hot | 59.98 | 60.13 | +0.3 % | dB |
-| model_gain_error | model.gain_error_pct | >= -2 <= 2 | tt | -0.0099 | 0.2444 | -2568.7 % (over a tenth of the margin) | % |
-| model_gain_error | model.gain_error_pct | >= -2 <= 2 | ss_cold | -0.0099 | 0.0529 | -634.3 % | % |
-| model_gain_error | model.gain_error_pct | >= -2 <= 2 | ss_hot | -0.0123 | 0.0306 | -348.8 % | % |
-| model_gain_error | model.gain_error_pct | >= -2 <= 2 | ff_hot | -0.0116 | 0.4901 | -4325.0 % (over a tenth of the margin) | % |
-| model_agreement | agreement.int1_peak_err_pct | <= 10 | tt | 1.48 | 0.5302 | -64.2 % (over a tenth of the margin) | % |
-| model_agreement | agreement.int1_peak_err_pct | <= 10 | ss_cold | 0.8112 | 0.4284 | -47.2 % | % |
-| model_agreement | agreement.int1_peak_err_pct | <= 10 | ss_hot | 0.3003 | 0.4955 | +65.0 % | % |
-| model_agreement | agreement.int1_peak_err_pct | <= 10 | ff_hot | 1.266 | 0.7779 | -38.5 % | % |
+| gain_error | dcgain.gain_error_pct | >= -2 <= 2 | ss_cold | -0.009234 | 0.2001 | -2266.7 % (over a tenth of the margin) | % |
+| gain_error | dcgain.gain_error_pct | >= -2 <= 2 | ss_hot | 0.1477 | 0.09541 | -35.4 % | % |
+| gain_error | dcgain.gain_error_pct | >= -2 <= 2 | ff_hot | 0.671 | 0.514 | -23.4 % (over a tenth of the margin) | % |
+| transfer | ramp.inl_pct_fs | <= 1 | tt | 0.4032 | 0.4217 | +4.6 % | % FS |
+| power | power.power_mw | <= 8 | tt | 5.903 | 5.906 | +0.1 % | mW |
+| model_sndr | model.sndr_db | >= 60 | tt | 59.84 | 59.95 | +0.2 % (over a tenth of the margin) | dB |
+| model_sndr | model.sndr_db | >= 60 | ss_cold | 60.08 | 59.78 | -0.5 % (over a tenth of the margin) | dB |
+| model_sndr | model.sndr_db | >= 60 | ss_hot | 59.85 | 59.91 | +0.1 % (over a tenth of the margin) | dB |
+| model_sndr | model.sndr_db | >= 60 | ff_hot | 59.98 | 59.96 | -0.0 % (over a tenth of the margin) | dB |
+| model_sndr_stretch | model.sndr_db | >= 64 | tt | 59.84 | 59.95 | +0.2 % | dB |
+| model_sndr_stretch | model.sndr_db | >= 64 | ss_cold | 60.08 | 59.78 | -0.5 % | dB |
+| model_sndr_stretch | model.sndr_db | >= 64 | ss_hot | 59.85 | 59.91 | +0.1 % | dB |
+| model_sndr_stretch | model.sndr_db | >= 64 | ff_hot | 59.98 | 59.96 | -0.0 % | dB |
+| model_gain_error | model.gain_error_pct | >= -2 <= 2 | tt | -0.0099 | 0.2334 | -2457.6 % (over a tenth of the margin) | % |
+| model_gain_error | model.gain_error_pct | >= -2 <= 2 | ss_cold | -0.0099 | 0.0385 | -488.9 % | % |
+| model_gain_error | model.gain_error_pct | >= -2 <= 2 | ss_hot | -0.0123 | 0.0193 | -256.9 % | % |
+| model_gain_error | model.gain_error_pct | >= -2 <= 2 | ff_hot | -0.0116 | 0.4872 | -4300.0 % (over a tenth of the margin) | % |
+| model_agreement | agreement.int1_peak_err_pct | <= 10 | tt | 1.48 | 0.789 | -46.7 % | % |
+| model_agreement | agreement.int1_peak_err_pct | <= 10 | ss_cold | 0.8112 | 0.6074 | -25.1 % | % |
+| model_agreement | agreement.int1_peak_err_pct | <= 10 | ss_hot | 0.3003 | 0.2156 | -28.2 % | % |
+| model_agreement | agreement.int1_peak_err_pct | <= 10 | ff_hot | 1.266 | 0.8497 | -32.9 % | % |
 | unity_clipping | model.unity_clip_count | >= 1 | tt | 9373 | 7376 | -21.3 % (over a tenth of the margin) | cycles |
 | unity_clipping | model.unity_clip_count | >= 1 | ss_cold | 6557 | 6555 | -0.0 % | cycles |
 | unity_clipping | model.unity_clip_count | >= 1 | ss_hot | 1.229e+04 | 1.229e+04 | +0.0 % | cycles |
-| unity_clipping | model.unity_clip_count | >= 1 | ff_hot | 9346 | 7890 | -15.6 % (over a tenth of the margin) | cycles |
-| unity_sndr_drop | model.unity_sndr_drop_db | >= 3 | tt | 24.69 | 24.87 | +0.7 % | dB |
-| unity_sndr_drop | model.unity_sndr_drop_db | >= 3 | ss_cold | 36.6 | 36.67 | +0.2 % | dB |
-| unity_sndr_drop | model.unity_sndr_drop_db | >= 3 | ss_hot | 40.6 | 40.58 | -0.1 % | dB |
-| unity_sndr_drop | model.unity_sndr_drop_db | >= 3 | ff_hot | 24.69 | 25.03 | +1.4 % | dB |
+| unity_clipping | model.unity_clip_count | >= 1 | ff_hot | 9346 | 7878 | -15.7 % (over a tenth of the margin) | cycles |
+| unity_sndr_drop | model.unity_sndr_drop_db | >= 3 | tt | 24.69 | 24.76 | +0.3 % | dB |
+| unity_sndr_drop | model.unity_sndr_drop_db | >= 3 | ss_cold | 36.6 | 36.73 | +0.4 % | dB |
+| unity_sndr_drop | model.unity_sndr_drop_db | >= 3 | ss_hot | 40.6 | 40.41 | -0.5 % | dB |
+| unity_sndr_drop | model.unity_sndr_drop_db | >= 3 | ff_hot | 24.69 | 24.78 | +0.4 % | dB |
 | decimator_route | decimator_flow.violations | <= 0 | tt | 0 | 0 |  | markers |
 | decimator_setup | decimator_flow.setup_slack_ns | >= 0 | tt | 9.635 | 9.635 | +0.0 % | ns |
 | decimator_hold | decimator_flow.hold_slack_ns | >= 0 | tt | 0.113 | 0.113 | +0.0 % | ns |
-| int1_pm_p1 | int1.pm_p1_deg | >= 45 | tt | 81.99 | 82.03 | +0.1 % | deg |
-| int1_pm_p1 | int1.pm_p1_deg | >= 45 | ss_cold | 86.03 | 86.12 | +0.1 % | deg |
-| int1_pm_p1 | int1.pm_p1_deg | >= 45 | ss_hot | 86.99 | 87.04 | +0.1 % | deg |
-| int1_pm_p1 | int1.pm_p1_deg | >= 45 | ff_hot | 79.8 | 79.8 | +0.0 % | deg |
-| int1_cm_pm_p1 | int1.cm_pm_p1_deg | >= 45 | tt | 97.04 | 106.3 | +9.5 % (over a tenth of the margin) | deg |
+| int1_pm_p1 | int1.pm_p1_deg | >= 45 | tt | 81.99 | 81.44 | -0.7 % | deg |
+| int1_pm_p1 | int1.pm_p1_deg | >= 45 | ss_cold | 86.03 | 85.46 | -0.7 % | deg |
+| int1_pm_p1 | int1.pm_p1_deg | >= 45 | ss_hot | 86.99 | 86.52 | -0.5 % | deg |
+| int1_pm_p1 | int1.pm_p1_deg | >= 45 | ff_hot | 79.8 | 79.24 | -0.7 % | deg |
+| int1_cm_pm_p1 | int1.cm_pm_p1_deg | >= 45 | tt | 97.04 | 106.3 | +9.6 % (over a tenth of the margin) | deg |
 | int1_cm_pm_p1 | int1.cm_pm_p1_deg | >= 45 | ss_cold | 96.41 | 105.5 | +9.4 % (over a tenth of the margin) | deg |
 | int1_cm_pm_p1 | int1.cm_pm_p1_deg | >= 45 | ss_hot | 96.98 | 105.7 | +9.0 % (over a tenth of the margin) | deg |
 | int1_cm_pm_p1 | int1.cm_pm_p1_deg | >= 45 | ff_hot | 98.7 | 106.5 | +7.9 % (over a tenth of the margin) | deg |
-| int2_pm_p1 | int2.pm_p1_deg | >= 45 | tt | 70.33 | 70.35 | +0.0 % | deg |
-| int2_pm_p1 | int2.pm_p1_deg | >= 45 | ss_cold | 70.64 | 70.65 | +0.0 % | deg |
-| int2_pm_p1 | int2.pm_p1_deg | >= 45 | ss_hot | 70.92 | 70.92 | +0.0 % | deg |
-| int2_pm_p1 | int2.pm_p1_deg | >= 45 | ff_hot | 70.02 | 70.04 | +0.0 % | deg |
+| int2_pm_p1 | int2.pm_p1_deg | >= 45 | tt | 70.33 | 70.36 | +0.0 % | deg |
+| int2_pm_p1 | int2.pm_p1_deg | >= 45 | ss_cold | 70.64 | 70.66 | +0.0 % | deg |
+| int2_pm_p1 | int2.pm_p1_deg | >= 45 | ss_hot | 70.92 | 70.93 | +0.0 % | deg |
+| int2_pm_p1 | int2.pm_p1_deg | >= 45 | ff_hot | 70.02 | 70.05 | +0.0 % | deg |
 | int2_cm_pm_p1 | int2.cm_pm_p1_deg | >= 45 | tt | 80.89 | 84.21 | +4.1 % | deg |
 | int2_cm_pm_p1 | int2.cm_pm_p1_deg | >= 45 | ss_cold | 79.74 | 82.39 | +3.3 % | deg |
 | int2_cm_pm_p1 | int2.cm_pm_p1_deg | >= 45 | ss_hot | 80.79 | 83.84 | +3.8 % | deg |
 | int2_cm_pm_p1 | int2.cm_pm_p1_deg | >= 45 | ff_hot | 82.69 | 87.05 | +5.3 % (over a tenth of the margin) | deg |
 | overload_recovery | overload.recovery_cycles | <= 200 | tt | 128 | 128 | +0.0 % | cycles |
 | overload_recovery | overload.recovery_cycles | <= 200 | ss_cold | 122 | 106 | -13.1 % (over a tenth of the margin) | cycles |
-| model_transfer | transfer.fraction_error | <= 0.001 | tt | 0.0001336 | 0.0001274 | -4.6 % |  |
-| model_transfer | transfer.fraction_error | <= 0.001 | ss_cold | 0.0001604 | 0.0001532 | -4.5 % |  |
-| model_transfer | transfer.fraction_error | <= 0.001 | ss_hot | 0.0001511 | 0.0001518 | +0.5 % |  |
-| model_transfer | transfer.fraction_error | <= 0.001 | ff_hot | 0.0002473 | 0.0001842 | -25.5 % |  |
-| clock_nonoverlap | clkgen.nonoverlap_ns | >= 0.8 <= 3 | tt | 1.51 | 1.51 | +0.0 % | ns |
-| clock_nonoverlap | clkgen.nonoverlap_ns | >= 0.8 <= 3 | ss_cold | 1.633 | 1.633 | +0.0 % | ns |
-| clock_nonoverlap | clkgen.nonoverlap_ns | >= 0.8 <= 3 | ss_hot | 2.113 | 2.113 | +0.0 % | ns |
-| clock_nonoverlap | clkgen.nonoverlap_ns | >= 0.8 <= 3 | ff_hot | 1.477 | 1.477 | +0.0 % | ns |
+| model_transfer | transfer.fraction_error | <= 0.001 | tt | 0.0001336 | 0.0001474 | +10.3 % |  |
+| model_transfer | transfer.fraction_error | <= 0.001 | ss_cold | 0.0001604 | 0.0002043 | +27.4 % |  |
+| model_transfer | transfer.fraction_error | <= 0.001 | ss_hot | 0.0001511 | 0.0001799 | +19.1 % |  |
+| model_transfer | transfer.fraction_error | <= 0.001 | ff_hot | 0.0002473 | 0.00019 | -23.2 % |  |
+| clock_nonoverlap | clkgen.nonoverlap_ns | >= 0.8 <= 3 | tt | 1.51 | 1.503 | -0.5 % | ns |
+| clock_nonoverlap | clkgen.nonoverlap_ns | >= 0.8 <= 3 | ss_cold | 1.633 | 1.625 | -0.5 % | ns |
+| clock_nonoverlap | clkgen.nonoverlap_ns | >= 0.8 <= 3 | ss_hot | 2.113 | 2.103 | -0.5 % | ns |
+| clock_nonoverlap | clkgen.nonoverlap_ns | >= 0.8 <= 3 | ff_hot | 1.477 | 1.471 | -0.4 % | ns |
 | comparator_delay | comparator.delay_ns | <= 6 | tt | 1.439 | 1.439 | +0.0 % | ns |
 | comparator_delay | comparator.delay_ns | <= 6 | ss_cold | 1.595 | 1.595 | +0.0 % | ns |
 | comparator_delay | comparator.delay_ns | <= 6 | ss_hot | 2.033 | 2.033 | +0.0 % | ns |
@@ -279,7 +357,7 @@ Before figures from `signoff run on 679309b`, after figures from `CI on 8b2b6f3`
 
 Measured in one run only: decimator_bench at tt, decimator_reset at tt.
 
-Moved by more than a tenth of the margin: int1_cm_pm at tt, int1_cm_pm at ss_cold, int1_cm_pm at ss_hot, int1_cm_pm at ff_hot, swing_int1 at tt, swing_int1 at ff_hot, swing_int2 at tt, swing_int2 at ss_hot, swing_int2 at ff_hot, model_sndr at ss_cold, model_sndr at ff_hot, model_gain_error at tt, model_gain_error at ff_hot, model_agreement at tt, unity_clipping at tt, unity_clipping at ff_hot, int1_cm_pm_p1 at tt, int1_cm_pm_p1 at ss_cold, int1_cm_pm_p1 at ss_hot, int1_cm_pm_p1 at ff_hot, int2_cm_pm_p1 at ff_hot, overload_recovery at ss_cold.
+Moved by more than a tenth of the margin: int1_cm_pm at tt, int1_cm_pm at ss_cold, int1_cm_pm at ss_hot, int1_cm_pm at ff_hot, offset at tt, swing_int1 at ff_hot, swing_int2 at ff_hot, gain_error at ss_cold, gain_error at ff_hot, model_sndr at tt, model_sndr at ss_cold, model_sndr at ss_hot, model_sndr at ff_hot, model_gain_error at tt, model_gain_error at ff_hot, unity_clipping at tt, unity_clipping at ff_hot, int1_cm_pm_p1 at tt, int1_cm_pm_p1 at ss_cold, int1_cm_pm_p1 at ss_hot, int1_cm_pm_p1 at ff_hot, int2_cm_pm_p1 at ff_hot, overload_recovery at ss_cold.
 
 Each move past a tenth of its margin has its run:
 
@@ -290,45 +368,42 @@ Each move past a tenth of its margin has its run:
   has one int1 and one int2 on the bias, as the testbenches now have. int2's
   testbench lost its second copy the same way; no idle-copy run was made for
   it.
+- offset: the kit draws one length and one width deviation for each device.
+  Magic's netlist had ten fingers of the input pair as ten devices, so ten
+  draws averaged part of it away; the merged device takes one draw, as the
+  schematic's device with ng fingers does. The schematic itself read -4.41
+  to 4.42 mV (`doc/runs/int1-extracted.md`), the same as the merged
+  netlist's -4.42 to 4.15 mV. The row's limit is 8 mV.
 - swing_int1 and swing_int2: the peak over four signal periods of a chaotic
   loop depends on where the window starts. The old ff_hot record itself, read
   from cycle 20 and from cycle 100, gives 0.805 and 0.760 V for x1 and 0.509
-  and 0.438 V for x2, a larger spread than the change between the runs. Every
-  value lies under the model's long-run peaks at the same corner (0.84 V and
-  0.60 to 0.61 V).
+  and 0.438 V for x2. Every value of the CI run on 4842c83 lies under the
+  model's long-run peaks at the same corner in that run (0.839 to 0.843 V
+  for x1, 0.600 to 0.611 V for x2), which is what the row guards.
+- gain_error at ff_hot (0.67% before, 0.72% on 8b2b6f3, 0.51% now) and at
+  ss_cold (-0.01%, 0.10%, 0.20%): the fit of the first integrator's terms to
+  a DC record at ff_hot (`make gain-error`, 2026-12-25), which reads the gain
+  error without the sinc2 decode's scatter, gives 0.35% on 4842c83 and 0.43%
+  with the clock generator of 8b2b6f3, so the clock drivers' larger skew
+  takes about 0.08% off it and the rest of the move lies within the decode's
+  scatter of about 0.15% (`doc/runs/gain-error.md`, After the CI-time
+  changes). The ss_cold move lies within that scatter too; no separate run
+  was made for it.
 - model_gain_error, model_agreement, unity_clipping and model_sndr: the model
-  now carries the phase 1 kick (`doc/runs/gain-error.md`). Its gain error
-  follows the transistors' (0.24% against 0.41% at tt, 0.49% against 0.72% at
-  ff_hot, where the sinc2 decode of 115 decisions scatters by about 0.15%),
-  and the replay of the transistors' DOUT agrees better. model_sndr sits
-  0.08 dB from its row, so any change of the chaotic loop moves it past a
-  tenth of that margin. The ideal loop's eight-tone figure scatters by
-  0.45 dB over noise seeds (`model_seed_spread` in `signoff/pending`).
-- overload_recovery at ss_cold (122 to 106 cycles): the new overload record
-  at ss_cold run again at reltol 1e-3, on 2026-12-25 with `signoff sim`, also
+  carries the phase 1 kick since 8b2b6f3 (`doc/runs/gain-error.md`). Its gain
+  error follows the transistors' (0.23% against 0.41% at tt, 0.49% against
+  0.51% at ff_hot, where the sinc2 decode of 115 decisions scatters by about
+  0.15%), and the replay of the transistors' DOUT agrees better. model_sndr
+  sits within 0.25 dB of its row, so any change of the chaotic loop moves it
+  past a tenth of that margin. The ideal loop's eight-tone figure scatters by
+  0.45 dB over noise seeds (`model_seed_spread` in `signoff/pending`). The
+  model's bits in Verilator equal those in Icarus
+  (`tests/test_model.py::test_simulators_give_the_same_bits`), so its moves
+  since 8b2b6f3 come from the block figures of the merged netlist.
+- overload_recovery at ss_cold (122 to 106 cycles): the overload record at
+  ss_cold run again at reltol 1e-3, on 2026-12-25 with `signoff sim`, also
   recovers in 106 cycles, so the move comes from the shorter stretch at
   -0.5 V (20 cycles in place of 40), which leaves the integrators elsewhere
   when the overload begins, and not from the tolerance. Both figures lie far
   inside the 200-cycle row.
 
-## Not met
-
-The run meets neither aim: 49 minutes against 35, and 17,215 s against
-10,000 s, so a two-core machine would need about two and a half hours. The
-swing record (900 to 964 s) and the ramp record (1120 s) also take more than a
-third of their 45-minute time-outs under full load. The sum is listed in
-`signoff/pending` as ci_time.
-
-The whole-modulator records set the floor. The locked rows ask for four
-signal periods of 250 kHz (320 cycles) at four corners, the sinc2 decode of
-the gain error needs about 115 decisions a level at four corners, and the
-agreement, ramp, power and overload records add their own, about 4100 clock
-cycles in all. At 2.7 s a cycle under full load that is about 11,000 s before
-any block testbench or fault runs. Each cycle is about 1000 Newton iterations
-of 440 transistors, of which the extracted int1 holds 180 (one for each
-finger) and the clock generator 156. Looser tolerances than reltol 2e-3 moved
-the first integrator's fitted gain by 0.06% to 0.14%, and the iteration count
-is set by the clock generator's and the switches' edges, not by the solver.
-What is left to weigh: fewer, wider fingers in int1's layout, a lighter clock
-generator, and the overload row, the project's own, carried by a record that
-already runs.

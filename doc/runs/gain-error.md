@@ -57,3 +57,25 @@ opposite steps in the int1 testbench has the same v before it, so the
 transfer fractions and the model_transfer row do not see the kick, and the
 model's own transfer fractions do not change with it (a test in
 `tests/test_model.py`). The model's gain error now follows the transistors'.
+
+## After the CI-time changes
+
+`make gain-error` on commit 4842c83 (int1 extracted with its fingers merged,
+clock drivers without their cross-coupled pairs, VDD decoupled, reltol 2e-3)
+and the same record with the clock generator of 8b2b6f3, both at ff_hot with
+`signoff sim` on 2026-12-25:
+
+| Run at ff_hot | a_in | a_dac | kick (mV) | Gain error (%) | Residual (mV) |
+| --- | --- | --- | --- | --- | --- |
+| 4842c83 | 0.33126 | 0.33161 | 1.275 | +0.347 | 0.173 |
+| 4842c83 with the clock generator of 8b2b6f3 | 0.33129 | 0.33160 | 1.461 | +0.427 | 0.195 |
+
+The clock drivers' larger skew between each phase and its complement takes
+about 0.19 mV off the kick and 0.08% off the gain error at ff_hot. The DC
+gain record of the CI run read 0.51% there, against 0.72% on 8b2b6f3; the
+rest of that move lies within the scatter of the sinc2 decode of 115
+decisions a level (about 0.15%). Input and DAC now differ by 0.1% in both
+runs, against 0.04% in the runs above at reltol 1e-3; the same record with
+Magic's own netlist of int1, which would have separated the merge from the
+tolerance, stopped on a too-small time step at VDD at 9.45 us, so that share
+is not known.
