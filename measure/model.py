@@ -72,13 +72,52 @@ class Tone:
 
 @dataclass
 class Run:
-    """What one run recorded: DOUT bits, x1 and x2 at the end of each phase 2, and counts."""
+    """What one run recorded: DOUT bits, x1 and x2 at the end of each phase 2, and counts.
+
+    A cascade run also holds DOUT2's bits and the peaks of x3 and x4 over the record.
+    """
     bits: np.ndarray
     x1: np.ndarray | None
     x2: np.ndarray | None
     peak_x1: float | None
     peak_x2: float | None
     clipped: int | None
+    bits2: np.ndarray | None = None
+    peak_x3: float | None = None
+    peak_x4: float | None = None
+
+
+@dataclass
+class SecondStage:
+    """The cascade's second stage: int3's branch ratios on Ci3 (x2, v1 Vref, v2 Vref), int4's
+    on Ci4 (x3, v2 Vref), the OTAs' gains (None for ideal), the output limits and the second
+    comparator's offset and hysteresis."""
+    x2_ratio: float = 0.1875
+    v1_ratio: float = 0.025
+    v2_ratio: float = 0.2
+    c4: float = 0.6
+    a4: float = 0.24
+    gain3_db: float | None = None
+    gain4_db: float | None = None
+    limit3_v: float | None = None
+    limit4_v: float | None = None
+    offset_mv: float = 0.0
+    hysteresis_mv: float = 0.0
+    weight: float = 8.0
+
+    def fields(self):
+        numbers = (self.x2_ratio, self.v1_ratio, self.v2_ratio, self.c4, self.a4,
+                   STAND_IN["gain1_db"] if self.gain3_db is None else self.gain3_db,
+                   STAND_IN["gain1_db"] if self.gain4_db is None else self.gain4_db,
+                   LARGE if self.limit3_v is None else self.limit3_v,
+                   LARGE if self.limit4_v is None else self.limit4_v,
+                   self.offset_mv, self.hysteresis_mv)
+        return "1 " + " ".join(repr(float(number)) for number in numbers)
+
+
+# the plan's starting set: g = 1/8, a3 = 0.2, c4 = 0.6, a4 = 2 a3 c4
+PLAN_STAGE = SecondStage()
+NO_STAGE_FIELDS = "0" + " 0.0" * 11
 
 
 @dataclass
@@ -92,6 +131,7 @@ class Job:
     watch: int = 0
     x1_start: float = 0.0
     x2_start: float = 0.0
+    stage: SecondStage | None = None
 
 
 @dataclass
@@ -252,7 +292,8 @@ def run_jobs(params, jobs, noise=True, work=None):
                 + " ".join(repr(float(number)) for number in numbers)
                 + f" {int(tone.length)} {job.settle} {record} "
                 + " ".join(repr(float(number)) for number in states)
-                + f" {inputs_path} {dout_path}\n")
+                + f" {inputs_path} {dout_path} "
+                + (job.stage.fields() if job.stage is not None else NO_STAGE_FIELDS) + "\n")
         (scratch / "jobs.txt").write_text("".join(lines))
 
         # run, the testbench finding its files in scratch
@@ -274,10 +315,11 @@ def read_runs(scratch, jobs, records):
     shifts = np.arange(31, -1, -1, dtype=np.uint64)
     for index, (job, record) in enumerate(zip(jobs, records)):
         try:
-            number, length, peak_x1, peak_x2, clipped = summary[index].split()
+            number, length, peak_x1, peak_x2, clipped, peak_x3, peak_x4 = summary[index].split()
             if int(number) != index or int(length) != record:
                 raise ValueError("another job")
             peak_x1, peak_x2, clipped = float(peak_x1), float(peak_x2), int(float(clipped))
+            peak_x3, peak_x4 = float(peak_x3), float(peak_x4)
         except ValueError as error:
             raise ModelError(f"summary line {index + 1} reads {summary[index]!r}") from error
 
@@ -290,6 +332,16 @@ def read_runs(scratch, jobs, records):
             raise ModelError(
                 f"job {index} wrote {words.size} words of bits, {record // 32} expected")
         bits = ((words[:, None] >> shifts) & np.uint64(1)).astype(int).ravel()[:job.record]
+        bits2 = None
+        if job.stage is not None:
+            try:
+                words2 = np.array((scratch / f"{index}.bits2").read_text().split(), dtype=np.uint64)
+            except (OSError, ValueError) as error:
+                raise ModelError(f"job {index} wrote no readable DOUT2 bits: {error}") from error
+            if words2.size != record // 32:
+                raise ModelError(f"job {index} wrote {words2.size} words of DOUT2 bits, "
+                                 f"{record // 32} expected")
+            bits2 = ((words2[:, None] >> shifts) & np.uint64(1)).astype(int).ravel()[:job.record]
 
         # take the states, cut to the record, and the peaks and clipped cycles of the record
         x1 = x2 = None
@@ -309,7 +361,9 @@ def read_runs(scratch, jobs, records):
             peak_x1 = peak_x2 = None
         if job.watch < 2:
             x1 = x2 = None
-        runs.append(Run(bits, x1, x2, peak_x1, peak_x2, clipped))
+        if job.stage is None:
+            peak_x3 = peak_x4 = None
+        runs.append(Run(bits, x1, x2, peak_x1, peak_x2, clipped, bits2, peak_x3, peak_x4))
     return runs
 
 
@@ -329,6 +383,56 @@ def bits(params, inputs=None, tone=None, settle=0, record=None, noise=True, stat
     job = Job(coefficients or scaled(params, 1.0), tone=tone, inputs=inputs, settle=settle,
               record=record, watch=2 if states else 1, x1_start=x1_start, x2_start=x2_start)
     return run_jobs(params, [job], noise=noise, work=work)[0]
+
+
+def combine(bits1, bits2, weight):
+    """The cascade's output y[n] = v1[n-2] + weight (v2[n] - 2 v2[n-1] + v2[n-2]), v as +-1.
+
+    The first two samples, which need bits from before the record, are left out.
+    """
+    v1 = 2.0 * np.asarray(bits1, dtype=float) - 1.0
+    v2 = 2.0 * np.asarray(bits2, dtype=float) - 1.0
+    if v1.shape != v2.shape or v1.size < 3:
+        raise ModelError("the two bitstreams must be of one length, at least 3")
+    return v1[:-2] + weight * (v2[2:] - 2.0 * v2[1:-1] + v2[:-2])
+
+
+# cycles before the cascade's record, one more record than the single loop's for the combiner
+CASCADE_EXTRA = 2
+
+
+def cascade_jobs(coefficients, stage, amplitudes_dbfs, bins, vref, length=sndr.RECORD):
+    return [Job(coefficients, tone=Tone(vref * 10.0 ** (level / 20.0), bin, length),
+                settle=sndr.SETTLE, record=length + CASCADE_EXTRA, watch=1, stage=stage)
+            for level in amplitudes_dbfs for bin in bins]
+
+
+def cascade_sweeps(params, cases, stage=PLAN_STAGE, amplitudes_dbfs=None, bins=(163,),
+                   noise=True, work=None):
+    """Peak SNDR of the combined cascade output over amplitude for each case of stage 1's
+    capacitor ratios, the mean over the tones at each amplitude, with the peaks of x3 and x4
+    over every run of the case."""
+    if amplitudes_dbfs is None:
+        amplitudes_dbfs = tuple(-12.0 + step for step in range(12))
+    jobs = []
+    for coefficients in cases.values():
+        jobs += cascade_jobs(coefficients, stage, amplitudes_dbfs, bins, params["vref"])
+    runs = run_jobs(params, jobs, noise=noise, work=work)
+    size = len(amplitudes_dbfs) * len(bins)
+    results = {}
+    for index, name in enumerate(cases):
+        chunk = runs[index * size:(index + 1) * size]
+        # y[n] takes v1[n-2], so the record of y starts two cycles in and holds whole tones
+        values = np.array([sndr.sndr_db(combine(run.bits, run.bits2, stage.weight), bin)
+                           for run, bin in zip(chunk, [b for _ in amplitudes_dbfs for b in bins])])
+        means = values.reshape(len(amplitudes_dbfs), len(bins)).mean(axis=1)
+        peak_db, peak_dbfs = sndr.peak(amplitudes_dbfs, means)
+        results[name] = {
+            "values_db": means, "peak_db": peak_db, "peak_dbfs": peak_dbfs,
+            "peak_x3": max(run.peak_x3 for run in chunk),
+            "peak_x4": max(run.peak_x4 for run in chunk),
+        }
+    return results
 
 
 def tone_jobs(coefficients, amplitudes_dbfs, bins, vref):
@@ -529,6 +633,7 @@ def main(argv=None):
     stream_parser.add_argument("--amplitude-dbfs", required=True, type=float)
     stream_parser.add_argument("--bin", required=True, type=float, help="tone bin of 65536")
     stream_parser.add_argument("--out", required=True, help="file to write")
+    commands.add_parser("cascade-ideal", help="peak SNDR of the ideal cascade, clipped at 1 V")
     ideal_parser = commands.add_parser("ideal", help="peak SNDR of the ideal loop at given ratios")
     ideal_parser.add_argument("--a1", required=True, type=float)
     ideal_parser.add_argument("--c2", required=True, type=float)
@@ -538,6 +643,17 @@ def main(argv=None):
 
     started = time.monotonic()
     try:
+        if args.command == "cascade-ideal":
+            params = dict(IDEAL, limit1_v=1.0, limit2_v=1.0)
+            stage = SecondStage(limit3_v=1.0, limit4_v=1.0)
+            cases = {"nominal": scaled(params, 1.0), "high": scaled(params, 1 + MISMATCH),
+                     "low": scaled(params, 1 - MISMATCH)}
+            print(f"ideal cascade, g = 1/{stage.weight:g}, a3 {stage.v2_ratio:g}, c4 {stage.c4:g}, "
+                  f"a4 {stage.a4:g}, every integrator clipped at 1 V, noise off, one tone at bin 163")
+            for name, result in cascade_sweeps(params, cases, stage, noise=False).items():
+                print(f"cascade_{name}_db = {result['peak_db']:.2f}")
+                print(f"cascade_{name}_peak_dbfs = {result['peak_dbfs']:g}")
+            return 0
         if args.command == "ideal":
             params = dict(IDEAL, a1=args.a1, c2=args.c2, a2=args.a2)
             nominal = scaled(params, 1.0)

@@ -12,6 +12,8 @@ module iglisma;
   localparam real CS1_F = 1.0e-12;
   localparam real CS2_F = 0.6e-12;
   localparam real CD2_F = 0.4e-12;
+  localparam real CI3_F = 2.0e-12;
+  localparam real CI4_F = 1.0e-12;
 
   // output jump per volt of bottom-plate step, the wrong way, before the OTA acts
   // OTA1 jumps about 0.9 V on a full-reference step of 1.7 V. OTA2's figure is an estimate from
@@ -54,7 +56,8 @@ module iglisma;
   real noisy [0:0];
 
   // loop state: integrator outputs at the end of phase 2, DOUT (0 or 1) and the DAC level
-  real x [1:2];
+  // x[3] and x[4] are the cascade's second stage, which runs only while cascade[0] is 1.
+  real x [1:4];
   real dout [0:0];
   real dac [0:0];
   real clipped [0:0];
@@ -68,6 +71,26 @@ module iglisma;
   real target [1:2];
   real error [1:2];
   real noise [1:2];
+
+  // second stage of the cascade: branch ratios on Ci3 (x2, v1, v2) and Ci4 (x3, v2), leakage
+  // and transfer of finite gain, output limits, and the second comparator
+  real cascade [0:0];
+  real branch3 [1:3];
+  real branch4 [1:2];
+  real leak2nd [3:4];
+  real gain2nd [3:4];
+  real sigma2nd [3:4];
+  real limit2nd [3:4];
+  real threshold2 [0:0];
+  real half_hysteresis2 [0:0];
+  real dout2 [0:0];
+  real dac2 [0:0];
+  real step2nd [3:4];
+  integer table_seed2;
+  real deviates3 [$];
+  real deviates4 [$];
+  real draws3 [$];
+  real draws4 [$];
 
   // Gaussian deviates for each integrator
   // $dist_normal is too slow to call twice a cycle. The tables grow from the seed as runs need
@@ -107,6 +130,8 @@ module iglisma;
     if (!$value$plusargs("seed=%d", seed)) $fatal(1, "iglisma: plusarg +seed missing");
     noisy[0] = noise_on;
     table_seed = seed;
+    table_seed2 = seed + 7919;
+    cascade[0] = 0.0;
     reference[0] = vref;
     offset[1] = offset1_mv * 1.0e-3;
     kick[1] = kick1_mv * 1.0e-3 / vref;
@@ -162,6 +187,34 @@ module iglisma;
     sigma[2] = $sqrt(c2 * c2 * 2.0 * kt / CS2_F + a2 * a2 * 2.0 * kt / CD2_F);
   endtask
 
+  // set the second stage of the cascade, or turn it off with on = 0
+  // Ci3 and Ci4 are the starting sizes, 2 pF and 1 pF, for the second stage's kT/C.
+  task second_stage(input real on, input real x2_ratio, input real v1_ratio, input real v2_ratio,
+                    input real c4, input real a4, input real gain3_db, input real gain4_db,
+                    input real limit3_v, input real limit4_v, input real offset_mv,
+                    input real hysteresis_mv);
+    real open_loop3, open_loop4, kt;
+    cascade[0] = on;
+    branch3[1] = x2_ratio;
+    branch3[2] = v1_ratio;
+    branch3[3] = v2_ratio;
+    branch4[1] = c4;
+    branch4[2] = a4;
+    open_loop3 = 10.0 ** (gain3_db / 20.0);
+    open_loop4 = 10.0 ** (gain4_db / 20.0);
+    gain2nd[3] = 1.0 / (1.0 + (1.0 + x2_ratio + v1_ratio + v2_ratio) / open_loop3);
+    gain2nd[4] = 1.0 / (1.0 + (1.0 + c4 + a4) / open_loop4);
+    leak2nd[3] = (1.0 + 1.0 / open_loop3) * gain2nd[3];
+    leak2nd[4] = (1.0 + 1.0 / open_loop4) * gain2nd[4];
+    limit2nd[3] = limit3_v;
+    limit2nd[4] = limit4_v;
+    threshold2[0] = offset_mv * 1.0e-3;
+    half_hysteresis2[0] = hysteresis_mv * 0.5e-3;
+    kt = BOLTZMANN * (temp_c + 273.15);
+    sigma2nd[3] = $sqrt(2.0 * kt * (x2_ratio + v1_ratio + v2_ratio) / CI3_F);
+    sigma2nd[4] = $sqrt(2.0 * kt * (c4 + a4) / CI4_F);
+  endtask
+
   // start a run of some cycles from a given state
   task start(input real x1_start, input real x2_start, input integer cycles);
     x[1] = x1_start;
@@ -180,6 +233,20 @@ module iglisma;
     end
     draws1 = deviates1;
     draws2 = deviates2;
+
+    // the second stage starts at zero with v2 = +1, its noise from a table of its own
+    x[3] = 0.0;
+    x[4] = 0.0;
+    dout2[0] = 1.0;
+    dac2[0] = reference[0];
+    while (cascade[0] > 0.0 && noisy[0] > 0.0 && deviates3.size() < cycles) begin
+      deviates3.push_back($dist_normal(table_seed2, 0, 1000000) * 1.0e-6);
+      deviates4.push_back($dist_normal(table_seed2, 0, 1000000) * 1.0e-6);
+    end
+    if (cascade[0] > 0.0 && noisy[0] > 0.0) begin
+      draws3 = deviates3;
+      draws4 = deviates4;
+    end
   endtask
 
   // one clock cycle: decide, then both phases
@@ -196,6 +263,25 @@ module iglisma;
     else if (x[2] < 0.0) dout[0] = 0.0;
     else dout[0] = 1.0;
     dac[0] = (dout[0] + dout[0] - 1.0) * reference[0];
+
+    // second stage: decide v2 on x4, then int3 takes x2 and both DAC levels, int4 takes x3
+    if (cascade[0] > 0.0) begin
+      if (x[4] > threshold2[0] - half_hysteresis2[0] * (dout2[0] + dout2[0] - 1.0)) dout2[0] = 1.0;
+      else dout2[0] = 0.0;
+      dac2[0] = (dout2[0] + dout2[0] - 1.0) * reference[0];
+      step2nd[3] = branch3[1] * x[2] - branch3[2] * dac[0] - branch3[3] * dac2[0];
+      step2nd[4] = branch4[1] * x[3] - branch4[2] * dac2[0];
+      if (noisy[0] > 0.0) begin
+        step2nd[3] = step2nd[3] + sigma2nd[3] * draws3.pop_front();
+        step2nd[4] = step2nd[4] + sigma2nd[4] * draws4.pop_front();
+      end
+      x[3] = leak2nd[3] * x[3] + gain2nd[3] * step2nd[3];
+      x[4] = leak2nd[4] * x[4] + gain2nd[4] * step2nd[4];
+      if (x[3] > limit2nd[3]) x[3] = limit2nd[3];
+      if (x[3] < -limit2nd[3]) x[3] = -limit2nd[3];
+      if (x[4] > limit2nd[4]) x[4] = limit2nd[4];
+      if (x[4] < -limit2nd[4]) x[4] = -limit2nd[4];
+    end
 
     // take this cycle's noise of both integrators
     if (noisy[0] > 0.0) begin

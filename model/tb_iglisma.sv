@@ -7,9 +7,11 @@ module tb_iglisma;
   iglisma dut ();
 
   string folder, inputs_name, dout_name;
-  integer jobs, summary, bits_file, states_file, inputs_file, dout_file;
-  integer job, fields, replay, from_file, watch, settle, record, length, count, level;
+  integer jobs, summary, bits_file, bits2_file, states_file, inputs_file, dout_file;
+  integer job, fields, replay, from_file, watch, settle, record, length, count, level, second;
   real a1, c2, a2, dc, amplitude, bin, x1_start, x2_start, value;
+  real x2_ratio, v1_ratio, v2_ratio, c4, a4, gain3_db, gain4_db, limit3_v, limit4_v;
+  real offset2_mv, hysteresis2_mv;
 
   // what the cycle loop reads, in real arrays for speed (see the model)
   // tone: dc, amplitude, radians a cycle, cycle number
@@ -19,16 +21,19 @@ module tb_iglisma;
   real watching [0:0];
   real u [0:0];
   real word [0:0];
+  real word2 [0:0];
   real ends [0:1];
-  real peak [1:2];
+  real peak [1:4];
   real inputs [$];
   real douts [$];
 
   // read the next job, one a line
   task read_job;
-    fields = $fscanf(jobs, "%d %d %d %f %f %f %f %f %f %d %d %d %f %f %s %s\n",
+    fields = $fscanf(jobs, "%d %d %d %f %f %f %f %f %f %d %d %d %f %f %s %s %d %f %f %f %f %f %f %f %f %f %f %f\n",
                      replay, from_file, watch, a1, c2, a2, dc, amplitude, bin, length,
-                     settle, record, x1_start, x2_start, inputs_name, dout_name);
+                     settle, record, x1_start, x2_start, inputs_name, dout_name, second,
+                     x2_ratio, v1_ratio, v2_ratio, c4, a4, gain3_db, gain4_db, limit3_v,
+                     limit4_v, offset2_mv, hysteresis2_mv);
   endtask
 
   // take the next input sample and, when replaying, the next DOUT
@@ -51,12 +56,14 @@ module tb_iglisma;
 
     job = 0;
     read_job;
-    while (fields == 16) begin
+    while (fields == 28) begin
       if (record < 32 || record % 32 != 0)
         $fatal(1, "tb_iglisma: job %0d records %0d cycles, not a multiple of 32", job, record);
 
       // set the model and the stimulus
       dut.coefficients(a1, c2, a2);
+      dut.second_stage(second, x2_ratio, v1_ratio, v2_ratio, c4, a4, gain3_db, gain4_db,
+                       limit3_v, limit4_v, offset2_mv, hysteresis2_mv);
       dut.start(x1_start, x2_start, settle + record);
       tone[0] = dc;
       tone[1] = amplitude;
@@ -67,6 +74,8 @@ module tb_iglisma;
       watching[0] = watch;
       peak[1] = 0.0;
       peak[2] = 0.0;
+      peak[3] = 0.0;
+      peak[4] = 0.0;
 
       // read the input samples and DOUT bits of a job that has them
       inputs.delete();
@@ -92,6 +101,7 @@ module tb_iglisma;
         $fclose(dout_file);
       end
       bits_file = $fopen($sformatf("%s/%0d.bits", folder, job), "w");
+      if (second) bits2_file = $fopen($sformatf("%s/%0d.bits2", folder, job), "w");
       if (watch > 1) states_file = $fopen($sformatf("%s/%0d.states", folder, job), "w");
 
       // settle without recording
@@ -107,10 +117,18 @@ module tb_iglisma;
       ends[0] = settle + record;
       while (tone[3] < ends[0]) begin
         word[0] = 0.0;
+        word2[0] = 0.0;
         ends[1] = tone[3] + 32.0;
         while (tone[3] < ends[1]) begin
           `NEXT_CYCLE
           word[0] = word[0] + word[0] + dut.dout[0];
+          if (second) begin
+            word2[0] = word2[0] + word2[0] + dut.dout2[0];
+            if (dut.x[3] > peak[3]) peak[3] = dut.x[3];
+            if (-dut.x[3] > peak[3]) peak[3] = -dut.x[3];
+            if (dut.x[4] > peak[4]) peak[4] = dut.x[4];
+            if (-dut.x[4] > peak[4]) peak[4] = -dut.x[4];
+          end
           if (watching[0] > 0.0) begin
             if (dut.x[1] > peak[1]) peak[1] = dut.x[1];
             if (-dut.x[1] > peak[1]) peak[1] = -dut.x[1];
@@ -120,13 +138,15 @@ module tb_iglisma;
           end
         end
         $fwrite(bits_file, "%0.0f\n", word[0]);
+        if (second) $fwrite(bits2_file, "%0.0f\n", word2[0]);
       end
 
       // close the job
       $fclose(bits_file);
+      if (second) $fclose(bits2_file);
       if (watch > 1) $fclose(states_file);
-      $fwrite(summary, "%0d %0d %.12e %.12e %0.0f\n", job, record, peak[1], peak[2],
-              dut.clipped[0]);
+      $fwrite(summary, "%0d %0d %.12e %.12e %0.0f %.12e %.12e\n", job, record, peak[1], peak[2],
+              dut.clipped[0], peak[3], peak[4]);
       job = job + 1;
       read_job;
     end

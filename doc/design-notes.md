@@ -281,6 +281,18 @@ Figures are from schematic simulation unless a note says otherwise.
   `transfer` (cmim, int1 and range testbenches, then the model's transfer
   fractions: about nine minutes a corner), which holds the model_transfer row,
   and the fault is judged on it in CI.
+- The loop model gained the cascade's second stage (x3, x4 and v2, int3's
+  three branches and int4's two, finite gain, output limits, kT/C and the
+  second comparator's offset and hysteresis), run only in cascade jobs, so
+  the single loop's bits are unchanged. With every integrator ideal and
+  clipped at 1 V it reads 94.6, 83.9 and 84.6 dB at nominal, +3% and -3%
+  stage-1 ratios (one tone at bin 163 of 65536), against the plan's 95, 83
+  and 86 dB (`python3 -m measure.model cascade-ideal`).
+- int3's v1 branch at twice its ratio costs under 1 dB on that loop. An
+  error there adds v1 itself to stage 2's input, and it comes back in y as
+  the input high-passed by (1 - z^-1)^2 and stage 1's noise shaped to fourth
+  order, so it can't break the cancellation. The x2 branch at twice its
+  ratio leaves 60 dB, so the planted stage-2 fault doubles the x2 branch.
 
 ## Comparator
 
