@@ -14,7 +14,9 @@ from pathlib import Path
 import numpy as np
 
 from . import blocks, ratios
+from .model import ModelError
 from .post import BEFORE_EDGE, BenchError, clock_edges, decisions, window
+from .sndr import SndrError
 from .waveform import WaveformError, read_wrdata, sample
 
 STEPS = (0.25, 0.85, 1.45, 1.7)
@@ -179,14 +181,66 @@ def agreement_bench():
     print(f"int1_peak_err_pct = {abs(error):.6g}")
 
 
+def second_stage(env, limit_v):
+    """The cascade's second stage from the int3 and comparator testbenches at this corner.
+
+    int3's and int4's ratios are the settled steps of the int3 testbench. Their output range
+    is taken as OTA2's, whose topology both OTAs share, and their settling is not modelled.
+    """
+    from . import model
+
+    stage = blocks.simulate(blocks.ROOT / "bench/int3.spice", "int3",
+                            ["c3", "b3", "a3", "c4", "a4", "gain_db", "int4_gain_db"], env)
+    decision = blocks.simulate(blocks.ROOT / "bench/comparator.spice", "comparator",
+                               ["up_mv", "down_mv"], env)
+    return model.SecondStage(
+        x2_ratio=stage["c3"], v1_ratio=stage["b3"], v2_ratio=stage["a3"], c4=stage["c4"],
+        a4=stage["a4"], gain3_db=stage["gain_db"], gain4_db=stage["int4_gain_db"],
+        limit3_v=limit_v, limit4_v=limit_v,
+        offset_mv=(decision["up_mv"] + decision["down_mv"]) / 2,
+        hysteresis_mv=decision["up_mv"] - decision["down_mv"])
+
+
+def cascade_bench():
+    """Peak SNDR of the cascade's combined bitstream and the long-run peaks of x3 and x4."""
+    from . import model, sndr
+
+    env = blocks.environment()
+    params, _ = parameters(env)
+    stage = second_stage(env, params["limit2_v"])
+    print(f"cascade: second stage {stage}", flush=True)
+    cases = {"nominal": model.scaled(params, 1.0),
+             "high": model.scaled(params, 1 + model.MISMATCH),
+             "low": model.scaled(params, 1 - model.MISMATCH)}
+    work = Path(env["SIGNOFF_DIR"])
+    sweeps = model.cascade_sweeps(params, cases, stage, bins=sndr.TONE_BINS, work=work)
+    for name, result in sweeps.items():
+        print(f"sndr_{name}_db = {result['peak_db']:.3f}")
+        print(f"sndr_{name}_peak_dbfs = {result['peak_dbfs']:g}")
+    print(f"sndr_db = {sndr.worst({n: r['peak_db'] for n, r in sweeps.items()})[1]:.3f}")
+
+    # long runs at 0.6 V and 250 kHz, each case, with the comparator's offset and hysteresis
+    jobs = [model.Job(coefficients, tone=model.Tone(model.SWING_VOLTS, model.SWING_BIN,
+                                                    model.SWING_LENGTH),
+                      settle=sndr.SETTLE, record=model.LONG_RUN, watch=1, stage=stage)
+            for coefficients in cases.values()]
+    runs = model.run_jobs(params, jobs, work=work)
+    print("note: x3_peak_v and x4_peak_v are the largest over 65536 cycles at 0.6 V and "
+          "250 kHz, nominal and +-3% ratios")
+    print(f"x3_peak_v = {max(run.peak_x3 for run in runs):.4f}")
+    print(f"x4_peak_v = {max(run.peak_x4 for run in runs):.4f}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m measure.modelbench")
-    benches = {"model": model_bench, "transfer": transfer_bench, "agreement": agreement_bench}
+    benches = {"model": model_bench, "transfer": transfer_bench, "agreement": agreement_bench,
+               "cascade": cascade_bench}
     parser.add_argument("bench", choices=sorted(benches))
     args = parser.parse_args(argv)
     try:
         benches[args.bench]()
-    except (blocks.BlockError, ratios.RatioError, BenchError, WaveformError) as error:
+    except (blocks.BlockError, ratios.RatioError, BenchError, WaveformError, ModelError,
+            SndrError) as error:
         print(f"{args.bench}: {error}", file=sys.stderr)
         return 1
     return 0

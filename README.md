@@ -161,8 +161,13 @@ of the table.
 | Clock generator | `ip/clkgen.spice` | cross-coupled NOR pair with delayed feedback, delayed phases P1D and P2D, matched complements, DAC selects R1 and R0 |
 | Bias | `ip/bias.spice` | wide-swing cascode mirrors from IREF, rppd resistors setting the cascode gates |
 | Level shifter | `ip/lshift.spice` | sg13_hv stages on VDDD, so that no thin-oxide gate sees VDD |
+| Third integrator | `ip/int3.spice` | cascade mode's stage 2: OTA2's topology at half its current, x2 (15), v1 (2) and v2 (16) branches on an 80-unit Ci3 of 25 fF units, MODE low turns its bias off and holds its outputs at VCM |
+| Fourth integrator | `ip/int4.spice` | as int2, at a third of OTA2's current, c4 = 0.6 and a4 = 0.24 on a 25-unit Ci4 |
 
-Every device carries the reason for its size beside it. Wire loads that the
+The third and fourth integrators are not yet in the top cell: the int3
+testbench and the model's `cascade` testbench take them alone, and the top
+cell's MODE pin, second comparator, DAC selects for v2 and DOUT2 shifter are
+listed in `signoff/pending`. Every device carries the reason for its size beside it. Wire loads that the
 schematics estimate are capacitors named `cw_*`. The first integrator is
 drawn, so its cells carry no estimate and are simulated from their
 extracted layout. The timing and the sizing
@@ -217,6 +222,8 @@ their Python post-processing print.
 | `model` | at the corner: the int1, int2, offset and `range` testbenches, a cmim value, the capacitor ratios read from the netlist, then the loop model in Verilator | sndr_db, gain_error_pct, unity_clip_count, unity_sndr_drop_db, int1_peak_v, int2_peak_v, the eight +-3% vertices |
 | `transfer` | at the corner: the int1 and `range` testbenches and a cmim value, then the model's transfer fractions at the int1 testbench's four steps | fraction_error |
 | `agreement` | at the corner: the int1, offset and `range` testbenches, then 120 cycles of the swing stimulus on transistors, whose DOUT and sampled input drive the model's integrators from the same start state | int1_peak_err_pct |
+| `int3` | int3 and int4 from their cells with Tian probes, stage 1's x2 as a source and ideal v1 and v2 selects, the comparator on x4; one transient of steps with MODE rising, then phase 2 and phase 1 held | gain_db, pole_mhz, phase margins of both OTAs in both phases and of their CM loops, slew_v_per_us, rc_mhz, the five settled ratios, mode_off_ua |
+| `cascade` | at the corner: stage 1's testbenches as for `model`, then the int3 and comparator testbenches, then the loop model with its second stage in Verilator | sndr_db of the combined bitstream (nominal and +-3% stage-1 ratios, eight tones), x3_peak_v and x4_peak_v over 65536 cycles at 0.6 V |
 | `decimator` | `rtl/sinc3.sv` in Icarus on an 8000-bit model stream and a full-scale stream against a Python decimation, and a reset test | failures, unknown_outputs |
 | `decimator_flow` | the kit's OpenROAD flow on `rtl/sinc3.sv`, slow and fast corners with a 5% derate | violations, setup_slack_ns, hold_slack_ns |
 

@@ -294,6 +294,19 @@ Figures are from schematic simulation unless a note says otherwise.
   order, so it can't break the cancellation. The x2 branch at twice its
   ratio leaves 60 dB, so the planted stage-2 fault doubles the x2 branch.
 
+## Third and fourth integrators
+
+- With a third of OTA2's current, int3 lost 2.5% to 2.9% of every step at
+  ss_hot, because each phase 2 kicks its summing nodes by up to 0.42 V and
+  the OTA slews first. The loss falls on the x2 and v1 branches alike, so
+  stage 1's error no longer cancels, about as the +-3% case does. int3 runs
+  at half of OTA2's current (0.3% to 0.4% lost), int4 at a third. Stage 2
+  draws 445 uA at tt with MODE high and under 0.06 uA with MODE low.
+- The int3 testbench first took 180 s. Ideal selects for v2 in place of a
+  second clock generator, six cycles in place of eight and a 1 TOhm shunt
+  on every node in the operating points (0.15 dB of gain) bring it to about
+  50 s.
+
 ## Comparator
 
 - Decisions near zero input flipped by about 0.5 mV at ff_hot. The first SR
