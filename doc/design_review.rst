@@ -284,7 +284,9 @@ not in ``signoff/pending``.
        figure with the comparator's measured offset and hysteresis.
      - The model's long-run x3 and x4 row and stage 2's transistor swing at
        every corner.
-     - to come with the cascade mode
+     - partly covered: the ``cascade`` testbench's x3_peak_v and x4_peak_v
+       rows at every corner (0.46 and 0.41 V at tt); the transistor swing
+       waits for the top cell (``cascade_record`` in ``signoff/pending``)
    * - CR4
      - serious
      - Three flagged words after a MODE change leave no time for the
@@ -303,4 +305,7 @@ not in ``signoff/pending``.
        and the sweep on one that carries none (``model``); the single-loop
        figures from the cascade's v1 stream where stage 1 is the same.
      - ``doc/runs/ci-time.md``'s table of each testbench's and fault's time.
-     - covered for the single loop; the cascade's part to come
+     - covered for the single loop; the model now runs in Verilator, about 15
+       times faster than in Icarus, so the cascade's sweep of eight tones at
+       three ratio cases takes under a minute of its ``cascade`` testbench,
+       which also carries the stage-2 fault

@@ -223,8 +223,24 @@ def merge(magic_spice, cell, ports, schematic):
     for group in groups.values():
         for end in "dgsb":
             group[end] = rename(group[end])
-    others = [" ".join([words[0]] + [rename(w) for w in words[1:3]] + words[3:]) for words in map(str.split, others)]
-    for index, group in enumerate(groups.values()):
+    others = [[words[0]] + [rename(w) for w in words[1:3]] + words[3:] for words in map(str.split, others)]
+
+    # Magic lists nets and capacitors in an order that changes from run to run, so the
+    # netlist is written sorted, to give the same simulation on every extraction.
+    for group in groups.values():
+        if group["d"] > group["s"]:
+            group["d"], group["s"] = group["s"], group["d"]
+            group["ad"], group["as"] = group["as"], group["ad"]
+            group["pd"], group["ps"] = group["ps"], group["pd"]
+    ordered = sorted(groups.values(), key=lambda g: (g["model"], g["l"], g["g"], g["b"], g["d"], g["s"]))
+    mims = sorted((words[1:] for words in others if words[0][0] in "xX"), key=lambda w: tuple(w))
+    wires = sorted((sorted(words[1:3]) + words[3:] for words in others if words[0][0] in "cC"),
+                   key=lambda w: (w[0], w[1], number(w[2])))
+    if len(mims) + len(wires) != len(others):
+        raise SystemExit(f"{magic_spice}: lines that are neither devices nor capacitors")
+    others = [" ".join([f"XC{index}"] + words) for index, words in enumerate(mims)]
+    others += [" ".join([f"C{index}"] + words) for index, words in enumerate(wires)]
+    for index, group in enumerate(ordered):
         lines.append(
             f"XM{index} {group['d']} {group['g']} {group['s']} {group['b']} {group['model']}"
             f" w={group['w'] * 1e6:.4g}u l={group['l']} ng={group['ng']}"

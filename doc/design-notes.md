@@ -65,6 +65,10 @@ Figures are from schematic simulation unless a note says otherwise.
   xsc.topp and its kind then made ngspice crash. signoff reads the netlist as
   the project's own extraction (`extracted`), checks it against the schematic
   and Magic's capacitance, and a whole-modulator cycle costs about 40% less.
+  Magic lists the capacitors in an order that changes from run to run, and
+  two CI runs of the same commit read OTA1's slew 0.07% apart and model_sndr
+  0.03 dB apart at tt. The netlist is now written sorted, so every
+  extraction of the same layout gives the same file.
   Since the kit draws one length and width deviation for each device, the
   merged input pair gets one draw where the ten fingers got ten, so the offset
   row reads as on the schematic again (5.1 mV in place of 3.8 mV, against
