@@ -30,7 +30,7 @@ DC gain does not depend on a capacitor ratio.
 
 ## Results
 
-The table comes from one run of CI's script on a clean clone of commit 4842c83 on 2026-12-25
+The table comes from one run of CI's script on a clean clone of commit aee0a55 on 2026-12-25
 (`HOME=$(mktemp -d) CI=true bash .ci/run`), which ended with `SIGNOFF OPEN` for
 `signoff/iglisma.toml` and `SIGNOFF PASS` for `signoff/int1.toml`. The first integrator's
 two cells, int1_ota and int1_sc, are simulated from their extracted layout (capacitance
@@ -52,24 +52,24 @@ Figures from `HOME=$(mktemp -d) CI=true bash .ci/run`; the last column says whic
 | ota1_gain | int1.gain_db | >= 60 | 76.56 | 76.63 | 74.78 | 75.19 | dB | int1_ota and int1_sc extracted, the rest schematic |
 | ota1_gain_stretch | int1.gain_db | >= 70 (stretch) | 76.56 | 76.63 | 74.78 | 75.19 | dB | int1_ota and int1_sc extracted, the rest schematic |
 | int1_pole | int1.pole_mhz | >= 80 | 166.5 | 167.7 | 143.9 | 162.5 | MHz | int1_ota and int1_sc extracted, the rest schematic |
-| int1_slew | int1.slew_v_per_us | >= 102 | 201.5 | 189.1 | 178.4 | 210.9 | V/us | int1_ota and int1_sc extracted, the rest schematic |
+| int1_slew | int1.slew_v_per_us | >= 102 | 201.6 | 189.1 | 178.4 | 210.9 | V/us | int1_ota and int1_sc extracted, the rest schematic |
 | int1_switch_rc | int1.rc_mhz | >= 80 | 977.8 | 689.5 | 565 | 1181 | MHz | int1_ota and int1_sc extracted, the rest schematic |
 | int1_pm | int1.pm_deg | >= 60 | 83.64 | 86.63 | 87.75 | 82.02 | deg | int1_ota and int1_sc extracted, the rest schematic |
 | int1_cm_pm | int1.cm_pm_deg | >= 45 | 99.79 | 98.18 | 98.67 | 101.5 | deg | int1_ota and int1_sc extracted, the rest schematic |
-| offset | offset.offset_mv | >= -8 <= 8 (3sigma, 30 samples) | -4.423 to 4.15 |  |  |  | mV | int1_ota extracted, the rest schematic |
+| offset | offset.offset_mv | >= -8 <= 8 (3sigma, 30 samples) | -4.597 to 4.245 |  |  |  | mV | int1_ota extracted, the rest schematic |
 | int2_pm | int2.pm_deg | >= 60 | 92.7 | 97 | 98.34 | 90.73 | deg | schematic |
 | int2_cm_pm | int2.cm_pm_deg | >= 45 | 89.02 | 91.03 | 90.19 | 87.68 | deg | schematic |
-| swing_int1 | swing.int1_peak_v | <= 1 | 0.7816 | 0.7354 | 0.7602 | 0.8335 | V | int1_ota and int1_sc extracted, the rest schematic |
-| swing_int2 | swing.int2_peak_v | <= 1 | 0.452 | 0.4052 | 0.4615 | 0.5977 | V | int1_ota and int1_sc extracted, the rest schematic |
-| gain_error | dcgain.gain_error_pct | >= -2 <= 2 | 0.4094 | 0.2001 | 0.09541 | 0.514 | % | int1_ota and int1_sc extracted, the rest schematic |
-| transfer | ramp.inl_pct_fs | <= 1 | 0.4217 |  |  |  | % FS | int1_ota and int1_sc extracted, the rest schematic |
-| power | power.power_mw | <= 8 | 5.906 |  |  |  | mW | int1_ota and int1_sc extracted, the rest schematic |
-| model_sndr | model.sndr_db | >= 60 | 59.95 | 59.78 | 59.91 | 59.96 | dB | model, with block figures from int1_ota and int1_sc extracted, the rest schematic |
-| model_sndr_stretch | model.sndr_db | >= 64 (stretch) | 59.95 | 59.78 | 59.91 | 59.96 | dB | model, with block figures from int1_ota and int1_sc extracted, the rest schematic |
-| model_gain_error | model.gain_error_pct | >= -2 <= 2 | 0.2334 | 0.0385 | 0.0193 | 0.4872 | % | model, with block figures from int1_ota and int1_sc extracted, the rest schematic |
-| model_agreement | agreement.int1_peak_err_pct | <= 10 | 0.789 | 0.6074 | 0.2156 | 0.8497 | % | transistors against the model, int1_ota and int1_sc extracted, the rest schematic |
+| swing_int1 | swing.int1_peak_v | <= 1 | 0.8235 | 0.7355 | 0.7361 | 0.7186 | V | int1_ota and int1_sc extracted, the rest schematic |
+| swing_int2 | swing.int2_peak_v | <= 1 | 0.5594 | 0.388 | 0.4206 | 0.4024 | V | int1_ota and int1_sc extracted, the rest schematic |
+| gain_error | dcgain.gain_error_pct | >= -2 <= 2 | 0.2524 | 0.2001 | 0.09541 | 0.5663 | % | int1_ota and int1_sc extracted, the rest schematic |
+| transfer | ramp.inl_pct_fs | <= 1 | 0.3994 |  |  |  | % FS | int1_ota and int1_sc extracted, the rest schematic |
+| power | power.power_mw | <= 8 | 5.907 |  |  |  | mW | int1_ota and int1_sc extracted, the rest schematic |
+| model_sndr | model.sndr_db | >= 60 | 59.89 | 59.83 | 59.96 | 60.31 | dB | model, with block figures from int1_ota and int1_sc extracted, the rest schematic |
+| model_sndr_stretch | model.sndr_db | >= 64 (stretch) | 59.89 | 59.83 | 59.96 | 60.31 | dB | model, with block figures from int1_ota and int1_sc extracted, the rest schematic |
+| model_gain_error | model.gain_error_pct | >= -2 <= 2 | 0.2335 | 0.0385 | 0.0193 | 0.4871 | % | model, with block figures from int1_ota and int1_sc extracted, the rest schematic |
+| model_agreement | agreement.int1_peak_err_pct | <= 10 | 0.3144 | 0.6535 | 0.3565 | 1.413 | % | transistors against the model, int1_ota and int1_sc extracted, the rest schematic |
 | unity_clipping | model.unity_clip_count | >= 1 | 7376 | 6555 | 1.229e+04 | 7878 | cycles | model, with block figures from int1_ota and int1_sc extracted, the rest schematic |
-| unity_sndr_drop | model.unity_sndr_drop_db | >= 3 | 24.76 | 36.73 | 40.41 | 24.78 | dB | model, with block figures from int1_ota and int1_sc extracted, the rest schematic |
+| unity_sndr_drop | model.unity_sndr_drop_db | >= 3 | 24.37 | 36.78 | 40.56 | 25.02 | dB | model, with block figures from int1_ota and int1_sc extracted, the rest schematic |
 | decimator_bench | decimator.failures | <= 0 | 0 |  |  |  | mismatches | RTL in Icarus |
 | decimator_reset | decimator.unknown_outputs | <= 0 | 0 |  |  |  | bits | RTL in Icarus |
 | decimator_route | decimator_flow.violations | <= 0 | 0 |  |  |  | markers | OpenROAD flow, routed netlist |
@@ -80,13 +80,26 @@ Figures from `HOME=$(mktemp -d) CI=true bash .ci/run`; the last column says whic
 | int2_pm_p1 | int2.pm_p1_deg | >= 45 | 70.36 | 70.66 | 70.93 | 70.05 | deg | schematic |
 | int2_cm_pm_p1 | int2.cm_pm_p1_deg | >= 45 | 84.21 | 82.39 | 83.84 | 87.05 | deg | schematic |
 | overload_recovery | overload.recovery_cycles | <= 200 | 128 | 106 |  |  | cycles | int1_ota and int1_sc extracted, the rest schematic |
-| model_transfer | transfer.fraction_error | <= 0.001 | 0.0001474 | 0.0002043 | 0.0001799 | 0.00019 |  | model against transistors, int1_ota and int1_sc extracted, the rest schematic |
+| model_transfer | transfer.fraction_error | <= 0.001 | 0.0001474 | 0.0002033 | 0.0001799 | 0.00019 |  | model against transistors, int1_ota and int1_sc extracted, the rest schematic |
 | clock_nonoverlap | clkgen.nonoverlap_ns | >= 0.8 <= 3 | 1.503 | 1.625 | 2.103 | 1.471 | ns | schematic |
 | comparator_delay | comparator.delay_ns | <= 6 | 1.439 | 1.595 | 2.033 | 1.38 | ns | schematic |
 | shifter_capture | lshift.capture_errors | <= 0 | 0 | 0 | 0 | 0 | bits | schematic |
 | shifter_setup | lshift.setup_ns | >= 0 | 12.87 | 12.83 | 12.78 | 12.87 | ns | schematic |
 | shifter_hold | lshift.hold_ns | >= 0 | 25.53 | 25.31 | 25.3 | 25.59 | ns | schematic |
 | shifter_thin_gate | lshift.thin_gate_excess_v | <= 0.1 | 0.02861 | 0.03684 | 0.02544 | 0.03621 | V | schematic |
+| int3_pm | int3.pm_deg | >= 60 | 91.41 | 93.67 | 95.51 | 90.25 | deg | schematic |
+| int3_pm_p1 | int3.pm_p1_deg | >= 45 | 90.77 | 94.74 | 97.4 | 88.61 | deg | schematic |
+| int3_cm_pm | int3.cm_pm_deg | >= 45 | 83.65 | 85.24 | 84.7 | 82.53 | deg | schematic |
+| int3_cm_pm_p1 | int3.cm_pm_p1_deg | >= 45 | 89.98 | 92.44 | 92.57 | 88.55 | deg | schematic |
+| int4_pm | int3.int4_pm_deg | >= 60 | 91.33 | 93.24 | 94.5 | 90.4 | deg | schematic |
+| int4_pm_p1 | int3.int4_pm_p1_deg | >= 45 | 74.55 | 74.99 | 77.22 | 74.2 | deg | schematic |
+| int4_cm_pm | int3.int4_cm_pm_deg | >= 45 | 86.12 | 87.38 | 86.63 | 85.12 | deg | schematic |
+| int4_cm_pm_p1 | int3.int4_cm_pm_p1_deg | >= 45 | 81.21 | 79.69 | 80 | 82.93 | deg | schematic |
+| int3_x2_ratio | int3.c3 | >= 0.1856 <= 0.1894 | 0.1874 | 0.1874 | 0.1868 | 0.1874 |  | schematic |
+| stage2_off_current | int3.mode_off_ua | <= 10 | 0.02582 | 0.04735 | 0.03312 | 0.05691 | uA | schematic |
+| cascade_sndr | cascade.sndr_db | >= 80 | 79.36 | 79.82 | 79.17 | 78.92 | dB | int1_ota and int1_sc extracted, the rest schematic |
+| cascade_x3 | cascade.x3_peak_v | <= 1 | 0.4711 | 0.4465 | 0.4675 | 0.4635 | V | int1_ota and int1_sc extracted, the rest schematic |
+| cascade_x4 | cascade.x4_peak_v | <= 1 | 0.4197 | 0.3714 | 0.4231 | 0.4208 | V | int1_ota and int1_sc extracted, the rest schematic |
 
 ## Planted faults
 
@@ -99,6 +112,7 @@ layout where the patch touches it, and reruns the check that the patch must fail
 | `half_tail` | OTA1's tail device at half its width, in the schematic and the layout script | int1_slew in `signoff/iglisma.toml` | not caught: the extracted int1 still slews 102.81 V/us at ss_hot, just above the 102 V/us row, because the design has about 1.7 times the row's slew. It is a listed miss in `signoff/pending` |
 | `open_unit` | one Ci1 unit's top-plate via left out of the layout script | LVS in `signoff/int1.toml` | caught: the layout no longer matches the schematic |
 | `bias_long_resistor` | the bias block's cascode resistor XRP at three times its length, so VBPC sits 1.66 V below VBP and both OTAs lose the top of their swing | model_transfer in `signoff/iglisma.toml`, on the `transfer` testbench | caught: the model misses the int1 testbench's sagging transfer fraction by 0.00468 at ss_cold and 0.00436 at ss_hot (row 0.001; 0.00093 at tt and 0.00025 at ff_hot; 0.00015 to 0.00020 unpatched) |
+| `int3_x2_branch` | int3's x2 branch drawn with units of twice the area, so stage 1's error no longer cancels | int3_x2_ratio in `signoff/iglisma.toml`, on the `int3` testbench | caught: the branch reads 0.366 to 0.371 against 0.1875 +- 1%; on the model with that ratio the cascade fell from 79.4 to 59.0 dB at tt |
 | `sinc3_narrow_integrators` | the decimator's integrators and combs one bit too narrow (15 bits) | decimator_bench in `signoff/iglisma.toml` | caught: 133 mismatched words |
 
 The figures are from the CI run named under Results.
@@ -125,14 +139,15 @@ signed off; `SIGNOFF OPEN` means every failure is on the list in
 | `make spectrum` | a 4198-cycle transistor record at tt and the SNDR of its last 4096 decisions, about three hours (`doc/runs/spectrum.md`) |
 
 CI calls `.ci/run`, which installs the Python packages, runs `make test` and
-prints `signoff/pending`. The CI run named under Results took 21 minutes on
-eight cores (1276 s), and its testbench and fault runs add up to 8326 s of
-simulator time, inside the project's aims of 35 minutes and 10,000 s, so a
-two-core machine needs about 75 minutes. The whole-modulator records (swing,
-dcgain, overload, ramp, power and the agreement record) take about two
-thirds of it, each clock cycle of the transistor-level modulator costing
-about 1.3 s. `doc/runs/ci-time.md` records where the time goes, before and
-after the testbenches and the extraction were made cheaper.
+prints `signoff/pending`. The CI run named under Results took 27 minutes on
+eight cores (1607 s), and its testbench and fault runs add up to 10,623 s of
+simulator time, inside the project's aims of 35 minutes and 12,000 s with the
+cascade's parts (the single loop's testbenches alone took 8326 s on commit
+4842c83, against 10,000 s), so a two-core machine needs about 95 minutes. The
+whole-modulator records (swing, dcgain, overload, ramp, power and the
+agreement record) take most of it, each clock cycle of the transistor-level
+modulator costing about 1.3 s. `doc/runs/ci-time.md` records where the time
+goes, before and after the testbenches and the extraction were made cheaper.
 
 ## Top cell
 

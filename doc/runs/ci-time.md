@@ -69,6 +69,63 @@ Configuration `int1`
 
 Sum of every testbench and fault run: 8326 s
 
+## With the cascade's first parts
+
+CI's script on a clean clone of commit aee0a55, on 2026-12-25, the same way,
+with the int3 testbench, the cascade model testbench and the stage-2 fault
+added to the single loop's. It exited 0 after 1607 s (26.8 minutes), and its
+runs add up to 10,623 s, inside the 12,000 s that the cascade is allowed.
+The stage-2 fault first ran on the cascade testbench and took 1388 s of a
+run on commit ec4526a (2130 s of wall time); on the int3 testbench's ratio
+row it takes 327 s.
+
+Configuration `iglisma`
+
+| Testbench | Runs | Seconds by run | Sum (s) |
+| --- | --- | --- | --- |
+| swing | 4 | tt 502, ss_cold 525, ss_hot 492, ff_hot 546 | 2066 |
+| dcgain | 4 | tt 386, ss_cold 416, ss_hot 363, ff_hot 424 | 1589 |
+| agreement | 4 | tt 250, ss_cold 268, ss_hot 241, ff_hot 272 | 1032 |
+| cascade | 4 | tt 216, ss_cold 236, ss_hot 210, ff_hot 220 | 882 |
+| overload | 2 | tt 438, ss_cold 422 | 860 |
+| ramp | 1 | tt 642 | 642 |
+| model | 4 | tt 133, ss_cold 136, ss_hot 104, ff_hot 127 | 500 |
+| offset | 30 | 7 to 12 over 30 runs | 260 |
+| transfer | 4 | tt 59, ss_cold 73, ss_hot 48, ff_hot 60 | 240 |
+| int3 | 4 | tt 51, ss_cold 52, ss_hot 47, ff_hot 51 | 200 |
+| int1 | 4 | tt 47, ss_cold 48, ss_hot 36, ff_hot 45 | 175 |
+| power | 1 | tt 153 | 153 |
+| clkgen | 4 | tt 37, ss_cold 38, ss_hot 38, ff_hot 38 | 151 |
+| decimator_flow | 1 | tt 139 | 139 |
+| int2 | 4 | tt 33, ss_cold 37, ss_hot 24, ff_hot 30 | 123 |
+| comparator | 4 | tt 18, ss_cold 18, ss_hot 19, ff_hot 18 | 74 |
+| lshift | 4 | tt 5, ss_cold 6, ss_hot 5, ff_hot 8 | 24 |
+| decimator | 1 | tt 13 | 13 |
+| all testbenches | | | 9123 |
+
+| Fault | Runs | Seconds by run | Sum (s) |
+| --- | --- | --- | --- |
+| bias_long_resistor | 4 | transfer tt 149, transfer ss_cold 81, transfer ss_hot 138, transfer ff_hot 139 | 506 |
+| bias_resistor | 4 | int1 tt 46, int1 ss_cold 96, int1 ss_hot 88, int1 ff_hot 87 | 317 |
+| half_tail | 4 | int1 tt 51, int1 ss_cold 106, int1 ss_hot 89, int1 ff_hot 85 | 331 |
+| int3_x2_branch | 4 | int3 tt 46, int3 ss_cold 113, int3 ss_hot 99, int3 ff_hot 68 | 327 |
+| sinc3_narrow_integrators | 1 | decimator tt 16 | 16 |
+| all faults | | | 1498 |
+
+Configuration `int1`
+
+| Testbench | Runs | Seconds by run | Sum (s) |
+| --- | --- | --- | --- |
+| ota1 | 3 | tt 1, ss_hot 0, ff_hot 1 | 2 |
+| all testbenches | | | 2 |
+
+| Fault | Runs | Seconds by run | Sum (s) |
+| --- | --- | --- | --- |
+| open_unit | 0 | none | 0 |
+| all faults | | | 0 |
+
+Sum of every testbench and fault run: 10623 s
+
 ## What changed in the second step
 
 | Change | Where | Time, before and after |
