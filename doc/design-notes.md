@@ -306,6 +306,12 @@ Figures are from schematic simulation unless a note says otherwise.
   stage 1's error no longer cancels, about as the +-3% case does. int3 runs
   at half of OTA2's current (0.3% to 0.4% lost), int4 at a third. Stage 2
   draws 445 uA at tt with MODE high and under 0.06 uA with MODE low.
+- The stage-2 fault was first judged on the cascade SNDR row. That row
+  already fails on the clean design, so no item could go from pass to fail.
+  It was then judged on x4's row, which meant rerunning the whole cascade
+  testbench at four corners, 1388 s of a CI run. It is now judged on a row
+  on int3's settled x2 ratio (0.1875 within 1%), in the 50 s int3
+  testbench, which costs 327 s.
 - The int3 testbench first took 180 s. Ideal selects for v2 in place of a
   second clock generator, six cycles in place of eight and a 1 TOhm shunt
   on every node in the operating points (0.15 dB of gain) bring it to about

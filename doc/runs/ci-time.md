@@ -69,6 +69,61 @@ Configuration `int1`
 
 Sum of every testbench and fault run: 8326 s
 
+## Last run, commit 380786d
+
+CI's script on a clean clone of commit 380786d (the same testbenches as
+aee0a55, with its records in the documents), beside ../shared, with an empty
+HOME and CI=true, on 2026-12-25: it exited 0 after 1521 s
+(25.4 minutes) on eight cores, and its testbench and fault runs
+add up to 10130 s, against 35 minutes and 12,000 s with the cascade's parts.
+
+Configuration `iglisma`
+
+| Testbench | Runs | Seconds by run | Sum (s) |
+| --- | --- | --- | --- |
+| swing | 4 | tt 484, ss_cold 488, ss_hot 467, ff_hot 500 | 1940 |
+| dcgain | 4 | tt 381, ss_cold 391, ss_hot 361, ff_hot 387 | 1519 |
+| agreement | 4 | tt 235, ss_cold 237, ss_hot 209, ff_hot 235 | 915 |
+| cascade | 4 | tt 219, ss_cold 231, ss_hot 206, ff_hot 217 | 874 |
+| overload | 2 | tt 422, ss_cold 430 | 852 |
+| ramp | 1 | tt 588 | 588 |
+| model | 4 | tt 114, ss_cold 117, ss_hot 92, ff_hot 110 | 433 |
+| offset | 30 | 8 to 12 over 30 runs | 274 |
+| transfer | 4 | tt 57, ss_cold 65, ss_hot 48, ff_hot 61 | 230 |
+| int1 | 4 | tt 54, ss_cold 59, ss_hot 39, ff_hot 48 | 200 |
+| int3 | 4 | tt 54, ss_cold 52, ss_hot 48, ff_hot 41 | 195 |
+| int2 | 4 | tt 38, ss_cold 48, ss_hot 27, ff_hot 36 | 149 |
+| clkgen | 4 | tt 36, ss_cold 38, ss_hot 34, ff_hot 38 | 146 |
+| power | 1 | tt 135 | 135 |
+| decimator_flow | 1 | tt 130 | 130 |
+| comparator | 4 | tt 18, ss_cold 18, ss_hot 18, ff_hot 18 | 72 |
+| lshift | 4 | tt 5, ss_cold 7, ss_hot 6, ff_hot 6 | 24 |
+| decimator | 1 | tt 12 | 12 |
+| all testbenches | | | 8686 |
+
+| Fault | Runs | Seconds by run | Sum (s) |
+| --- | --- | --- | --- |
+| bias_long_resistor | 4 | transfer tt 145, transfer ss_cold 77, transfer ss_hot 123, transfer ff_hot 116 | 461 |
+| bias_resistor | 4 | int1 tt 105, int1 ss_cold 48, int1 ss_hot 106, int1 ff_hot 91 | 350 |
+| half_tail | 4 | int1 tt 94, int1 ss_cold 54, int1 ss_hot 85, int1 ff_hot 92 | 325 |
+| int3_x2_branch | 4 | int3 tt 94, int3 ss_cold 57, int3 ss_hot 73, int3 ff_hot 69 | 293 |
+| sinc3_narrow_integrators | 1 | decimator tt 13 | 13 |
+| all faults | | | 1442 |
+
+Configuration `int1`
+
+| Testbench | Runs | Seconds by run | Sum (s) |
+| --- | --- | --- | --- |
+| ota1 | 3 | tt 1, ss_hot 0, ff_hot 1 | 2 |
+| all testbenches | | | 2 |
+
+| Fault | Runs | Seconds by run | Sum (s) |
+| --- | --- | --- | --- |
+| open_unit | 0 | none | 0 |
+| all faults | | | 0 |
+
+Sum of every testbench and fault run: 10130 s
+
 ## With the cascade's first parts
 
 CI's script on a clean clone of commit aee0a55, on 2026-12-25, the same way,
