@@ -31,10 +31,32 @@ cl_r1b r1b 0 0.3p
 cl_r0 r0 0 0.3p
 cl_r0b r0b 0 0.3p
 
+* stage 2's gated drivers on their own supply, enabled, with stage 2's lighter loads
+vsup2 vdd2 0 PWL(0 0 20n {vdd})
+Xs2_p1 vdd2 vss p1 vdd2 p1s p1sb clkgen_drive size=0.4
+Xs2_p1d vdd2 vss p1d vdd2 p1ds p1dsb clkgen_drive size=0.4
+Xs2_p2 vdd2 vss p2 vdd2 p2s p2sb clkgen_drive size=0.4
+Xs2_p2d vdd2 vss p2d vdd2 p2ds p2dsb clkgen_drive size=0.4
+Xs2_r1 vdd2 vss p2d q r12 r12b clkgen_drive size=0.4
+Xs2_r0 vdd2 vss p2d qb r02 r02b clkgen_drive size=0.4
+cl_p1s p1s 0 0.15p
+cl_p1sb p1sb 0 0.15p
+cl_p1ds p1ds 0 0.15p
+cl_p1dsb p1dsb 0 0.15p
+cl_p2s p2s 0 0.15p
+cl_p2sb p2sb 0 0.15p
+cl_p2ds p2ds 0 0.15p
+cl_p2dsb p2dsb 0 0.15p
+cl_r12 r12 0 0.1p
+cl_r12b r12b 0 0.1p
+cl_r02 r02 0 0.1p
+cl_r02b r02b 0 0.1p
+
 .option method=gear reltol=1e-4
 
 * save only what is measured
 .save v(vdd) v(clk) v(q) v(p1) v(p1b) v(p1d) v(p1db) v(p2) v(p2b) v(p2d) v(p2db) v(r1) v(r1b) v(r0) v(r0b) i(vsup)
+.save v(p1s) v(p1ds) v(p2s) v(p2ds) v(r12) v(r02)
 
 * Intermediate measures go to measures.txt in the run folder, so that only the figures
 * below reach the log.
@@ -55,9 +77,15 @@ let ph1 = 0.5 * (v(p1) + v(p1d) + abs(v(p1) - v(p1d)))
 let ph2a = 0.5 * (v(p2) + v(p2d) + abs(v(p2) - v(p2d)))
 let ph2b = 0.5 * (v(r1) + v(r0) + abs(v(r1) - v(r0)))
 let ph2 = 0.5 * (ph2a + ph2b + abs(ph2a - ph2b))
+let ph1s = 0.5 * (v(p1s) + v(p1ds) + abs(v(p1s) - v(p1ds)))
+let ph2sa = 0.5 * (v(p2s) + v(p2ds) + abs(v(p2s) - v(p2ds)))
+let ph2sb = 0.5 * (v(r12) + v(r02) + abs(v(r12) - v(r02)))
+let ph2s = 0.5 * (ph2sa + ph2sb + abs(ph2sa - ph2sb))
 
 * start the worst cases
 let nonoverlap = 1
+let nonoverlap2 = 1
+let x2_margin = 1
 let pd_delay = 1
 let edge = 0
 let skew = 0
@@ -85,6 +113,26 @@ while k le 9
   let gap = ph2_rise - ph1_fall
   if gap lt nonoverlap
     let nonoverlap = gap
+  end
+
+  * check stage 2's gaps, and that int3 has sampled x2 before stage 1's phase 2 moves it
+  meas tran ph2s_fall when ph2s=$&vmid fall=1 from=$&tr to=$&tf >> measures.txt
+  meas tran ph1s_rise when ph1s=$&vmid rise=1 from=$&tr to=$&tf >> measures.txt
+  meas tran ph1s_fall when ph1s=$&vmid fall=1 from=$&tf to=$&tend >> measures.txt
+  meas tran ph2s_rise when ph2s=$&vmid rise=1 from=$&tf to=$&tend >> measures.txt
+  let gap = ph1s_rise - ph2s_fall
+  if gap lt nonoverlap2
+    let nonoverlap2 = gap
+  end
+  let gap = ph2s_rise - ph1s_fall
+  if gap lt nonoverlap2
+    let nonoverlap2 = gap
+  end
+  meas tran p1ds_fall when v(p1ds)=$&vmid fall=1 from=$&tf to=$&tend >> measures.txt
+  meas tran p2_rise when v(p2)=$&vmid rise=1 from=$&tf to=$&tend >> measures.txt
+  let gap = p2_rise - p1ds_fall
+  if gap lt x2_margin
+    let x2_margin = gap
   end
 
   * check the delayed phases
@@ -193,6 +241,8 @@ let supply_ua = -isup / 1u
 let load_ua = qload / (t2 - t1) / 1u
 let own_ua = supply_ua - load_ua
 let clk_to_p1_ns = (p1_rise - clk_rise) / 1n
+let stage2_nonoverlap_ns = nonoverlap2 / 1n
+let x2_hold_margin_ns = x2_margin / 1n
 echo "clkgen: $&cycles cycles measured"
 echo "nonoverlap_ns = $&nonoverlap_ns"
 echo "pd_delay_ns = $&pd_delay_ns"
@@ -203,6 +253,8 @@ echo "supply_ua = $&supply_ua"
 echo "load_ua = $&load_ua"
 echo "own_ua = $&own_ua"
 echo "clk_to_p1_ns = $&clk_to_p1_ns"
+echo "stage2_nonoverlap_ns = $&stage2_nonoverlap_ns"
+echo "x2_hold_margin_ns = $&x2_hold_margin_ns"
 .endc
 
 .end

@@ -2,7 +2,11 @@
 .include $ROOT/ip/iglisma.spice
 .include $ROOT/ip/int1.spice
 .include $ROOT/ip/int2.spice
+.include $ROOT/ip/stage2_off.spice
 .include $ROOT/bench/lib/modulator.spice
+
+* single-loop mode
+vmode mode_src 0 0
 
 * +0.5 V for 70 cycles, -0.5 V for 50, +0.25 V for 50, each step in phase 2
 .param t1={tclk+70*period+0.7*period} t2={t1+50*period} t3={t2+50*period}

@@ -1,5 +1,6 @@
 Iglisma second integrator testbench
 .include $ROOT/ip/int2.spice
+.include $ROOT/ip/int3.spice
 
 * Some held states need more than the default 100 iterations for their operating point.
 .options method=gear reltol=1e-4 itl1=500
@@ -80,7 +81,42 @@ rtan x2n tavg 1g
 vtcm tcm tavg -0.55
 rtcm tcm cmc 1g
 
+* int3 in cascade mode, held in phase 1, as the load of x2
+* The block below is in the circuit only with cascade = 1. The control section sets it and
+* reloads the circuit before the last pair of loop gains, so the transient and every analysis
+* before that pair run on exactly the circuit without int3. int3's x2 pins sit on x2p and x2n,
+* and it shares the supply, bias and references as in stage 2.
+.param cascade = 0
+.if (cascade == 1)
+
+* int3's cells with MODE high and phase 1 held
+* P1, P1D and MODE sit at VDD, P2, P2D and every reference select at ground.
+xota3 vdd 0 sumn3 sump3 xp3 xn3 cmc3 vbp vbpc vbn vbnc vdd int3_ota
+xsc3 vdd 0 x2p x2n vrefp vrefn vcm xp3 xn3 sump3 sumn3 cmc3
++ vdd 0 vdd 0 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd vbn vdd int3_sc
+
+* DC ties of int3, outputs near VCM
+* The summing nodes follow the outputs and CMC sits 0.55 V below their mean, as in the int3
+* testbench before its transient.
+vtsp3 xp3 tsp3 0
+rtsp3 tsp3 sump3 1g
+vtsn3 xn3 tsn3 0
+rtsn3 tsn3 sumn3 1g
+rtap3 xp3 tavg3 1g
+rtan3 xn3 tavg3 1g
+vtcm3 tcm3 tavg3 -0.55
+rtcm3 tcm3 cmc3 1g
+.nodeset v(xp3)=1.5 v(xn3)=1.5 v(sump3)=1.5 v(sumn3)=1.5 v(cmc3)=0.94
+.endif
+
+* switch-path test currents, zero except in the resistance check
+irc_refp vrefp xsc.dacn dc 0
+irc_refn vrefn xsc.dacp dc 0
+irc_sumn sumn xsc.topn dc 0
+irc_sump sump xsc.topp dc 0
+
 .save v(vdd) v(x2p) v(x2n) v(oap) v(oan) v(sump) v(sumn) v(cmc)
+.save v(vrefp) v(vrefn) v(xsc.dacn) v(xsc.dacp) v(xsc.topn) v(xsc.topp)
 .save i(vprb_p) i(vprb_n)
 
 .control
@@ -116,6 +152,33 @@ set c2 = "$&coef"
 let coef = (dx2[5] - dx2[4] + dx2[7] - dx2[6]) / (4*0.85)
 set a2 = "$&coef"
 
+* slope from 20% to 80% of the largest steps, cycles 5 and 6, after the feedthrough jump
+* The last crossing of each level is taken, because the top plate's connection at the start
+* of phase 2 kicks x2 the right way before the jump.
+* A full-reference step is not in the stimulus. These steps of about 0.43 V put the full
+* reference on Cd2 and 0.5 V on Cs2.
+meas tran x2_start_5 find x2 at=285n
+meas tran x2_end_5 find x2 at=310n
+meas tran x2_start_6 find x2 at=335n
+meas tran x2_end_6 find x2 at=360n
+let step_rise = x2_end_5 - x2_start_5
+let step_fall = x2_end_6 - x2_start_6
+let level = x2_start_5 + 0.2*step_rise
+meas tran t20_rise when x2=$&level rise=last from=285n to=310n
+let level = x2_start_5 + 0.8*step_rise
+meas tran t80_rise when x2=$&level rise=last from=285n to=310n
+let level = x2_start_6 + 0.2*step_fall
+meas tran t20_fall when x2=$&level fall=last from=335n to=360n
+let level = x2_start_6 + 0.8*step_fall
+meas tran t80_fall when x2=$&level fall=last from=335n to=360n
+let slew_rise = 0.6*step_rise / (t80_rise - t20_rise) / 1e6
+let slew_fall = -0.6*step_fall / (t80_fall - t20_fall) / 1e6
+let slew = slew_rise
+if slew_fall lt slew_rise
+  let slew = slew_fall
+end
+set slew_v_per_us = "$&slew"
+
 * held states, phase 2 at 455 ns and phase 1 at the end
 meas tran x2p_p2 find v(x2p) at=455n
 meas tran x2n_p2 find v(x2n) at=455n
@@ -135,14 +198,27 @@ let state[8] = v(sumn)[last]
 let state[9] = v(cmc)[last]
 set state = ( $&state )
 
-foreach phase 2 1
+* The third pass holds phase 1 again with int3's x2 branch on x2p and x2n.
+foreach phase 2 1 3
+
+  * reload the circuit with int3's x2 branch
+  * The reload drops every alter and the options set in this section, so they are set again. It
+  * also starts ngspice's analysis time from zero, so the time up to here is printed first.
+  set label = "phase $phase"
+  if $phase eq 3
+    set label = "phase 1 with the x2 branch of int3"
+    rusage time
+    alterparam cascade = 1
+    reset
+    option reltol=1e-4 noopiter
+  end
 
   * hold CLK high from time zero for the phase 1 operating point
-  if $phase eq 1
+  if $phase eq 2
+    set held = ( $state[1] $state[2] $state[3] $state[4] $state[5] )
+  else
     alter @vhold[pwl] = [ 0 $vsup 1u $vsup ]
     set held = ( $state[6] $state[7] $state[8] $state[9] $state[10] )
-  else
-    set held = ( $state[1] $state[2] $state[3] $state[4] $state[5] )
   end
 
   * offsets that reproduce the held state in the ties
@@ -181,8 +257,38 @@ foreach phase 2 1
   let cm_op = 0.5*(v(x2p) + v(x2n))
   print x2_op cm_op
 
+  * resistance of the phase 2 DAC path, 50 uA through each switch
+  * v is -1 in the held phase, so VREFP drives the N side and VREFN the P side.
+  if $phase eq 2
+    let vr = vector(4)
+    let vr[0] = v(xsc.dacn) - v(vrefp)
+    let vr[1] = v(xsc.dacp) - v(vrefn)
+    let vr[2] = v(xsc.topn) - v(sumn)
+    let vr[3] = v(xsc.topp) - v(sump)
+    set vr = ( $&vr )
+    alter irc_refp dc = 50u
+    alter irc_refn dc = 50u
+    alter irc_sumn dc = 50u
+    alter irc_sump dc = 50u
+    op
+    let r_refp = (v(xsc.dacn) - v(vrefp) - $vr[1]) / 50u
+    let r_refn = (v(xsc.dacp) - v(vrefn) - $vr[2]) / 50u
+    let r_sumn = (v(xsc.topn) - v(sumn) - $vr[3]) / 50u
+    let r_sump = (v(xsc.topp) - v(sump) - $vr[4]) / 50u
+    let r_path = r_refp + r_sumn
+    if r_refn + r_sump gt r_path
+      let r_path = r_refn + r_sump
+    end
+    print r_refp r_refn r_sumn r_sump r_path
+    set r_path = "$&r_path"
+    alter irc_refp dc = 0
+    alter irc_refn dc = 0
+    alter irc_sumn dc = 0
+    alter irc_sump dc = 0
+  end
+
   * differential loop, voltage then current injection
-  echo "int2: differential loop gain, phase $phase"
+  echo "int2: differential loop gain, $label"
   alter vprb_p ac = 1
   alter vprb_n ac = -1
   ac dec 20 100 10g
@@ -213,13 +319,18 @@ foreach phase 2 1
     set gain_db = "$&gain_100"
     set pole_mhz = "$&pole"
     set pm_deg = "$&margin"
-  else
+  end
+  if $phase eq 1
     set pole_p1_mhz = "$&pole"
     set pm_p1_deg = "$&margin"
   end
+  if $phase eq 3
+    set pole_p1_cascade_mhz = "$&pole"
+    set pm_p1_cascade_deg = "$&margin"
+  end
 
   * common-mode loop, voltage then current injection
-  echo "int2: common-mode loop gain, phase $phase"
+  echo "int2: common-mode loop gain, $label"
   alter vprb_p ac = 1
   alter vprb_n ac = 1
   ac dec 20 100 10g
@@ -247,9 +358,14 @@ foreach phase 2 1
   if $phase eq 2
     set cm_pole_mhz = "$&pole"
     set cm_pm_deg = "$&margin"
-  else
+  end
+  if $phase eq 1
     set cm_pole_p1_mhz = "$&pole"
     set cm_pm_p1_deg = "$&margin"
+  end
+  if $phase eq 3
+    set cm_pole_p1_cascade_mhz = "$&pole"
+    set cm_pm_p1_cascade_deg = "$&margin"
   end
 
   * gain with x2 held at +1 V and at -1 V
@@ -280,8 +396,23 @@ foreach phase 2 1
   end
 end
 
+* time constant of the DAC path, whose top-plate switch carries Cs2 and Cd2
+* The capacitance is read from the P side's own ten units, because a measuring capacitor in the
+* netlist would move the transient and every figure above by its rounding.
+let cs = @c.xsc.xcs_p1.c1[capacitance] + @c.xsc.xcs_p2.c1[capacitance]
+let cs = cs + @c.xsc.xcs_p3.c1[capacitance] + @c.xsc.xcs_p4.c1[capacitance]
+let cs = cs + @c.xsc.xcs_p5.c1[capacitance] + @c.xsc.xcs_p6.c1[capacitance]
+let cd = @c.xsc.xcd_p1.c1[capacitance] + @c.xsc.xcd_p2.c1[capacitance]
+let cd = cd + @c.xsc.xcd_p3.c1[capacitance] + @c.xsc.xcd_p4.c1[capacitance]
+let c_path = cs + cd
+let rc = 1e-6 / (2*pi*$r_path*c_path)
+set rc_mhz = "$&rc"
+set c_path = "$&c_path"
+
 * figures
+echo "int2: DAC path $r_path Ohm, Cs2 and Cd2 $c_path F"
 echo "int2: crossover $pole_p1_mhz MHz in phase 1, CM crossover $cm_pole_mhz MHz in phase 2 and $cm_pole_p1_mhz MHz in phase 1"
+echo "int2: crossover $pole_p1_cascade_mhz MHz and CM crossover $cm_pole_p1_cascade_mhz MHz in phase 1 with the x2 branch of int3"
 echo "c2 = $c2"
 echo "a2 = $a2"
 echo "gain_db = $gain_db"
@@ -291,6 +422,11 @@ echo "pm_deg = $pm_deg"
 echo "cm_pm_deg = $cm_pm_deg"
 echo "pm_p1_deg = $pm_p1_deg"
 echo "cm_pm_p1_deg = $cm_pm_p1_deg"
+echo "pm_p1_cascade_deg = $pm_p1_cascade_deg"
+echo "cm_pm_p1_cascade_deg = $cm_pm_p1_cascade_deg"
+echo "slew_v_per_us = $slew_v_per_us"
+echo "rc_mhz = $rc_mhz"
+rusage
 .endc
 
 .end

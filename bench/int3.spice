@@ -110,9 +110,12 @@ rtan4 xn4 tavg4 1g
 vtcm4 tcm4 tavg4 -0.55
 rtcm4 tcm4 cmc4 1g
 
-* switch-path test currents for int3's v2 branch, zero except in the resistance check
+* switch-path test currents for int3's v2 branch and int4's DAC, zero except in the resistance
+* checks
 irc_ref vrefp xsc3.dac2p dc 0
 irc_top sump3 xsc3.topp dc 0
+irc_ref4 vrefp xsc4.dacp dc 0
+irc_top4 sump4 xsc4.topp dc 0
 
 * one 25 fF unit, measured for the rc figure
 vcu_meas cu_meas 0 dc 0 ac 1
@@ -120,7 +123,7 @@ xcu_meas cu_meas 0 cap_cmim w=4.03u l=4.03u
 
 .save v(vdd) i(vdd2) v(mode) v(x2p) v(x2n)
 .save v(xp3) v(xn3) v(sump3) v(sumn3) v(cmc3) v(xp4) v(xn4) v(sump4) v(sumn4) v(cmc4)
-.save v(vrefp) v(xsc3.dac2p) v(xsc3.topp) i(vcu_meas)
+.save v(vrefp) v(xsc3.dac2p) v(xsc3.topp) v(xsc4.dacp) v(xsc4.topp) i(vcu_meas)
 .save v(oap3) v(oan3) v(oap4) v(oan4) i(vprbp3) i(vprbn3) i(vprbp4) i(vprbn4)
 
 .control
@@ -222,6 +225,8 @@ let coef = (sud*sxx - sxd*sxu) / det
 set a4 = "$&coef"
 
 * slope from 20% to 80% of int3's largest steps, cycles 3 and 5
+* The last crossing of each level is taken, because the top plates' connection at the start
+* of phase 2 kicks x3 and x4 the right way before the jump, at tt by 0.09 V in x4.
 meas tran x3_start_3 find x3 at=185n
 meas tran x3_end_3 find x3 at=210n
 meas tran x3_start_5 find x3 at=285n
@@ -229,13 +234,13 @@ meas tran x3_end_5 find x3 at=310n
 let step_rise = x3_end_3 - x3_start_3
 let step_fall = x3_end_5 - x3_start_5
 let level = x3_start_3 + 0.2*step_rise
-meas tran t20_rise when x3=$&level rise=1 from=185n to=210n
+meas tran t20_rise when x3=$&level rise=last from=185n to=210n
 let level = x3_start_3 + 0.8*step_rise
-meas tran t80_rise when x3=$&level rise=1 from=185n to=210n
+meas tran t80_rise when x3=$&level rise=last from=185n to=210n
 let level = x3_start_5 + 0.2*step_fall
-meas tran t20_fall when x3=$&level fall=1 from=285n to=310n
+meas tran t20_fall when x3=$&level fall=last from=285n to=310n
 let level = x3_start_5 + 0.8*step_fall
-meas tran t80_fall when x3=$&level fall=1 from=285n to=310n
+meas tran t80_fall when x3=$&level fall=last from=285n to=310n
 let slew_rise = 0.6*step_rise / (t80_rise - t20_rise) / 1e6
 let slew_fall = -0.6*step_fall / (t80_fall - t20_fall) / 1e6
 let slew = slew_rise
@@ -243,6 +248,29 @@ if slew_fall lt slew_rise
   let slew = slew_fall
 end
 set slew_v_per_us = "$&slew"
+
+* the same for int4's largest steps, falling in cycle 2 and rising in cycle 4
+meas tran x4_start_2 find x4 at=135n
+meas tran x4_end_2 find x4 at=160n
+meas tran x4_start_4 find x4 at=235n
+meas tran x4_end_4 find x4 at=260n
+let step_fall = x4_end_2 - x4_start_2
+let step_rise = x4_end_4 - x4_start_4
+let level = x4_start_2 + 0.2*step_fall
+meas tran t20_fall4 when x4=$&level fall=last from=135n to=160n
+let level = x4_start_2 + 0.8*step_fall
+meas tran t80_fall4 when x4=$&level fall=last from=135n to=160n
+let level = x4_start_4 + 0.2*step_rise
+meas tran t20_rise4 when x4=$&level rise=last from=235n to=260n
+let level = x4_start_4 + 0.8*step_rise
+meas tran t80_rise4 when x4=$&level rise=last from=235n to=260n
+let slew_rise = 0.6*step_rise / (t80_rise4 - t20_rise4) / 1e6
+let slew_fall = -0.6*step_fall / (t80_fall4 - t20_fall4) / 1e6
+let slew = slew_rise
+if slew_fall lt slew_rise
+  let slew = slew_fall
+end
+set int4_slew_v_per_us = "$&slew"
 
 * held states of both integrators, phase 2 at 355 ns and phase 1 at the end
 foreach s 3 4
@@ -317,7 +345,9 @@ foreach phase 2 1
   if $phase eq 2
     let vr_ref = v(xsc3.dac2p) - v(vrefp)
     let vr_top = v(xsc3.topp) - v(sump3)
-    set vr = ( $&vr_ref $&vr_top )
+    let vr_ref4 = v(xsc4.dacp) - v(vrefp)
+    let vr_top4 = v(xsc4.topp) - v(sump4)
+    set vr = ( $&vr_ref $&vr_top $&vr_ref4 $&vr_top4 )
     alter irc_ref dc = 50u
     alter irc_top dc = 50u
   end
@@ -396,15 +426,36 @@ foreach phase 2 1
       set cm_pm_p1_deg_$s = "$&cm_margin"
     end
   end
+
+  * resistance of int4's DAC path in phase 2, in an operating point of its own
+  * The loop gains above are taken without these test currents, so int4's figures stay as they
+  * were without the check.
+  if $phase eq 2
+    alter irc_ref4 dc = 50u
+    alter irc_top4 dc = 50u
+    op
+    let r_ref4 = (v(xsc4.dacp) - v(vrefp) - $vr[3]) / 50u
+    let r_top4 = (v(xsc4.topp) - v(sump4) - $vr[4]) / 50u
+    let r_path4 = r_ref4 + r_top4
+    print r_ref4 r_top4
+    set r_path4 = "$&r_path4"
+    alter irc_ref4 dc = 0
+    alter irc_top4 dc = 0
+  end
 end
 
 * time constant of the v2 path, whose top-plate switch carries all 33 units
 let rc = 1e-6 / (2*pi*$r_path*33*$cu_ff)
 set rc_mhz = "$&rc"
 
+* and of int4's DAC path, whose top-plate switch carries Cs4 and Cd4, 21 units
+let rc = 1e-6 / (2*pi*$r_path4*21*$cu_ff)
+set int4_rc_mhz = "$&rc"
+
 * figures
 echo "int3: v2 path $r_path Ohm, unit cap $cu_ff F, stage 2 supply $mode_on_ua uA with MODE high"
 echo "int3: crossover $pole_p1_mhz_3 MHz in phase 1, CM crossover $cm_pole_mhz_3 MHz in phase 2 and $cm_pole_p1_mhz_3 MHz in phase 1"
+echo "int4: DAC path $r_path4 Ohm"
 echo "int4: crossover $pole_p1_mhz_4 MHz in phase 1, CM crossover $cm_pole_mhz_4 MHz in phase 2 and $cm_pole_p1_mhz_4 MHz in phase 1"
 echo "c3 = $c3"
 echo "b3 = $b3"
@@ -425,6 +476,8 @@ echo "int4_cm_pm_deg = $cm_pm_deg_4"
 echo "int4_cm_pm_p1_deg = $cm_pm_p1_deg_4"
 echo "slew_v_per_us = $slew_v_per_us"
 echo "rc_mhz = $rc_mhz"
+echo "int4_slew_v_per_us = $int4_slew_v_per_us"
+echo "int4_rc_mhz = $int4_rc_mhz"
 echo "mode_off_ua = $mode_off_ua"
 rusage
 .endc

@@ -2,7 +2,13 @@
 .include $ROOT/ip/iglisma.spice
 .include $ROOT/ip/int1.spice
 .include $ROOT/ip/int2.spice
+.include $ROOT/ip/int3.spice
+.include $ROOT/ip/int4.spice
+.include $ROOT/ip/stage2.spice
 .include $ROOT/bench/lib/modulator.spice
+
+* single-loop mode, with stage 2 on transistors rather than its stand-in
+vmode mode_src 0 0
 
 * -3 dBFS sine while converting
 vinp inp_src in_cm sin(0 0.3 250k {tclk})

@@ -47,11 +47,17 @@ set num_threads=1
 * The noise and AC analyses find their own operating points, so none is run apart. Note that
 * noopiter must stay off here: at ss_cold some targets converge only by the plain iteration.
 
-* OTA1's input noise at the held operating point, at 100 kHz inside the band
-noise v(outp1, outn1) vin1_p dec 1 100k 100k
+* OTA1's input noise at the held operating point: its white floor at 10 MHz, which the
+* sampling folds into the band, and the in-band flicker excess from 305 Hz to 250 kHz
+* The excess falls as 1/f, so it is taken from 10 kHz as K ln(250 kHz / 305 Hz). The density at
+* 100 kHz, which this testbench gave before, holds about four times the floor's power.
+noise v(outp1, outn1) vin1_p dec 1 10k 10meg
 setplot noise1
-let density = mean(inoise_spectrum) * 1e9
+let floor = inoise_spectrum[3]
+let density = floor * 1e9
 set ota1_noise_nv = "$&density"
+let flicker = sqrt((inoise_spectrum[0]^2 - floor^2) * 1e4 * ln(250e3 / 305)) * 1e6
+set ota1_flicker_uv = "$&flicker"
 
 * Counters must live in the const plot, so that every later op plot sees them.
 setplot const
@@ -158,6 +164,7 @@ if $down2 lt $up2
   let limit2 = $down2
 end
 echo "ota1_noise_nv = $ota1_noise_nv"
+echo "ota1_flicker_uv = $ota1_flicker_uv"
 echo "limit1_v = $&limit1"
 echo "limit2_v = $&limit2"
 .endc

@@ -235,10 +235,13 @@ not in ``signoff/pending``.
    * - R4-4
      - moderate
      - The model runs OTA2 with an ideal slew rate and switch time constant.
-     - The int2 testbench is to give both, and the model to use them, before
-       stage 2 copies OTA2.
-     - int2 testbench slew and rc figures, the model's parameters.
-     - to come, with the cascade's second stage
+     - The int2 testbench gives both by the int1 testbench's method, the int3
+       testbench gives int3's and int4's, and the model settles stage 2 as it
+       settles stage 1.
+     - int2 testbench slew and rc figures, int3 testbench int3 and int4 slew
+       and rc figures, the model's parameters, the stage-two tests in
+       ``tests/test_cascade.py``.
+     - covered
    * - R4-5
      - serious
      - The whole-modulator records sat at their 45-minute time-out, and a
@@ -284,9 +287,11 @@ not in ``signoff/pending``.
        figure with the comparator's measured offset and hysteresis.
      - The model's long-run x3 and x4 row and stage 2's transistor swing at
        every corner.
-     - partly covered: the ``cascade`` testbench's x3_peak_v and x4_peak_v
-       rows at every corner (0.46 and 0.41 V at tt); the transistor swing
-       waits for the top cell (``cascade_record`` in ``signoff/pending``)
+     - partly covered: the model testbench's cascade_x3_peak_v and
+       cascade_x4_peak_v rows at every corner (0.46 and 0.40 V at tt), and the
+       ``cascade_whole`` transistor record at tt (0.48 and 0.26 V at +-0.6 V);
+       the transistor swing at the other corners comes with the cascade's
+       corners
    * - CR4
      - serious
      - Three flagged words after a MODE change leave no time for the
@@ -296,7 +301,9 @@ not in ``signoff/pending``.
        before a word boundary.
      - A mode-change testbench on the model and the RTL, and stage 2's
        wake-up time on transistors.
-     - to come with the cascade mode
+     - partly covered: the ``cascade_whole`` record measures stage 2's
+       wake-up from MODE rising, 284 ns (6 cycles) at tt; the mode-change
+       testbench comes with the logic
    * - CR5
      - serious
      - The model alone would use about half of the CI budget, doubled by a
@@ -305,7 +312,8 @@ not in ``signoff/pending``.
        and the sweep on one that carries none (``model``); the single-loop
        figures from the cascade's v1 stream where stage 1 is the same.
      - ``doc/runs/ci-time.md``'s table of each testbench's and fault's time.
-     - covered for the single loop; the model now runs in Verilator, about 15
-       times faster than in Icarus, so the cascade's sweep of eight tones at
-       three ratio cases takes under a minute of its ``cascade`` testbench,
-       which also carries the stage-2 fault
+     - covered: the model runs in Verilator, about 15 times faster than in
+       Icarus, and the ``model`` testbench sweeps the cascade after the single
+       loop on the same block testbench runs, so stage 1's testbenches run
+       once a corner; the stage-2 fault is judged on the short ``int3``
+       testbench

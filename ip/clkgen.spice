@@ -79,29 +79,30 @@ XMp2 Y m VDD VDD sg13_hv_pmos w=1.5u l=1.35u ; three times the NMOS for equal ed
 .ends clkgen_hold
 
 * Output pair, OUT = A and EN, OUTB its complement
-.subckt clkgen_drive VDD VSS A EN OUT OUTB
+* size scales every width, for stage 2's lighter loads; the reasons below hold at size 1.
+.subckt clkgen_drive VDD VSS A EN OUT OUTB size=1
 
 * gate the request
-XMg_na n A g VSS sg13_hv_nmos w=2u l=0.45u ; stack of two, twice the inverter NMOS
-XMg_nb g EN VSS VSS sg13_hv_nmos w=2u l=0.45u ; stack of two, twice the inverter NMOS
-XMg_pa n A VDD VDD sg13_hv_pmos w=2u l=0.4u ; one PMOS pulls up at a time
-XMg_pb n EN VDD VDD sg13_hv_pmos w=2u l=0.4u ; one PMOS pulls up at a time
+XMg_na n A g VSS sg13_hv_nmos w={2u*size} l=0.45u ; stack of two, twice the inverter NMOS
+XMg_nb g EN VSS VSS sg13_hv_nmos w={2u*size} l=0.45u ; stack of two, twice the inverter NMOS
+XMg_pa n A VDD VDD sg13_hv_pmos w={2u*size} l=0.4u ; one PMOS pulls up at a time
+XMg_pb n EN VDD VDD sg13_hv_pmos w={2u*size} l=0.4u ; one PMOS pulls up at a time
 
 * split into true and complement
-XMs_n t n VSS VSS sg13_hv_nmos w=1u l=0.45u ; fan-out of about three into the pre-driver
-XMs_p t n VDD VDD sg13_hv_pmos w=2.5u l=0.4u ; balanced rise and fall
-XMt_n n VDD c VSS sg13_hv_nmos w=1u l=0.45u ; always on, stands in for the split inverter's delay
-XMt_p n VSS c VDD sg13_hv_pmos w=2.5u l=0.4u ; always on, stands in for the split inverter's delay
+XMs_n t n VSS VSS sg13_hv_nmos w={1u*size} l=0.45u ; fan-out of about three into the pre-driver
+XMs_p t n VDD VDD sg13_hv_pmos w={2.5u*size} l=0.4u ; balanced rise and fall
+XMt_n n VDD c VSS sg13_hv_nmos w={1u*size} l=0.45u ; always on, stands in for the split inverter's delay
+XMt_p n VSS c VDD sg13_hv_pmos w={2.5u*size} l=0.4u ; always on, stands in for the split inverter's delay
 
 * drive the output stage
-XMq_tn tb t VSS VSS sg13_hv_nmos w=3u l=0.45u ; fan-out of about three into the driver
-XMq_tp tb t VDD VDD sg13_hv_pmos w=7.5u l=0.4u ; balanced rise and fall
-XMq_cn cb c VSS VSS sg13_hv_nmos w=3u l=0.45u ; fan-out of about three into the driver
-XMq_cp cb c VDD VDD sg13_hv_pmos w=7.5u l=0.4u ; balanced rise and fall
+XMq_tn tb t VSS VSS sg13_hv_nmos w={3u*size} l=0.45u ; fan-out of about three into the driver
+XMq_tp tb t VDD VDD sg13_hv_pmos w={7.5u*size} l=0.4u ; balanced rise and fall
+XMq_cn cb c VSS VSS sg13_hv_nmos w={3u*size} l=0.45u ; fan-out of about three into the driver
+XMq_cp cb c VDD VDD sg13_hv_pmos w={7.5u*size} l=0.4u ; balanced rise and fall
 
 * drive the loads
-XMd_tn OUT tb VSS VSS sg13_hv_nmos w=8u l=0.45u ; 0.7 ns fall into 0.53 pF at ss_hot, margin for the real gates
-XMd_tp OUT tb VDD VDD sg13_hv_pmos w=20u l=0.4u ; 0.7 ns rise into 0.53 pF at ss_hot, margin for the real gates
-XMd_cn OUTB cb VSS VSS sg13_hv_nmos w=8u l=0.45u ; 0.7 ns fall into 0.53 pF at ss_hot, margin for the real gates
-XMd_cp OUTB cb VDD VDD sg13_hv_pmos w=20u l=0.4u ; 0.7 ns rise into 0.53 pF at ss_hot, margin for the real gates
+XMd_tn OUT tb VSS VSS sg13_hv_nmos w={8u*size} l=0.45u ; 0.7 ns fall into 0.53 pF at ss_hot, margin for the real gates
+XMd_tp OUT tb VDD VDD sg13_hv_pmos w={20u*size} l=0.4u ; 0.7 ns rise into 0.53 pF at ss_hot, margin for the real gates
+XMd_cn OUTB cb VSS VSS sg13_hv_nmos w={8u*size} l=0.45u ; 0.7 ns fall into 0.53 pF at ss_hot, margin for the real gates
+XMd_cp OUTB cb VDD VDD sg13_hv_pmos w={20u*size} l=0.4u ; 0.7 ns rise into 0.53 pF at ss_hot, margin for the real gates
 .ends clkgen_drive

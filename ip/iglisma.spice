@@ -1,6 +1,6 @@
 * Iglisma modulator top
 
-.subckt iglisma VDD VSS VDDD INP INN VREFP VREFN VCM IREF CLK DOUT CLKO
+.subckt iglisma VDD VSS VDDD INP INN VREFP VREFN VCM IREF CLK DOUT CLKO MODE DOUT2
 
 * bias
 xbias VDD VSS IREF vbp vbpc vbn vbnc bias
@@ -18,6 +18,10 @@ xint2 VDD VSS x1p x1n VREFP VREFN VCM x2p x2n p1 p1b p1d p1db p2 p2b p2d p2db
 
 * quantizer
 xcmp VDD VSS x2p x2n p1 p1b vbn q qb comparator
+
+* cascade second stage, off while MODE is low
+xstage2 VDD VSS VDDD x2p x2n VREFP VREFN VCM p1 p1d p2 p2d r1 r1b r0 r0b vbp vbpc vbn vbnc
++ MODE DOUT2 stage2
 
 * outputs to the core supply
 xshift_dout VDDD VSS q DOUT lshift

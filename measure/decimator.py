@@ -24,7 +24,8 @@ DESIGN = "sinc3"
 VARIANT = "base"
 MODEL_KEYS = ("a1", "c2", "a2", "vref", "gain1_db", "gain2_db", "pole1_mhz", "pole2_mhz",
               "slew1_v_per_us", "slew2_v_per_us", "rc1_mhz", "rc2_mhz", "offset1_mv",
-              "kick1_mv", "limit1_v", "limit2_v", "temp_c", "ota1_noise_nv", "seed")
+              "kick1_mv", "limit1_v", "limit2_v", "temp_c", "ota1_noise_nv", "ota1_flicker_uv",
+              "seed")
 IDEAL_DUMP = ("import json, sys\nfrom measure.model import IDEAL\n"
               "json.dump(IDEAL, sys.stdout, default=float)\n")
 SLACK_LINE = re.compile(r"^(\S+) (setup|hold) (-?\d+(?:\.\d+)?)$")

@@ -22,20 +22,20 @@ SOURCES = (ROOT / "model" / "iglisma.sv", ROOT / "model" / "tb_iglisma.sv")
 
 KEYS = ("a1", "c2", "a2", "vref", "gain1_db", "gain2_db", "pole1_mhz", "pole2_mhz",
         "slew1_v_per_us", "slew2_v_per_us", "rc1_mhz", "rc2_mhz", "offset1_mv",
-        "kick1_mv", "limit1_v", "limit2_v", "temp_c", "ota1_noise_nv", "seed")
+        "kick1_mv", "limit1_v", "limit2_v", "temp_c", "ota1_noise_nv", "ota1_flicker_uv", "seed")
 
 # None stands for an ideal figure: infinite gain, pole, slew rate, switch conductance and
 # output range, and no kT/C or OTA noise
 IDEAL_KEYS = ("gain1_db", "gain2_db", "pole1_mhz", "pole2_mhz", "slew1_v_per_us",
               "slew2_v_per_us", "rc1_mhz", "rc2_mhz", "limit1_v", "limit2_v", "temp_c",
-              "ota1_noise_nv")
+              "ota1_noise_nv", "ota1_flicker_uv")
 
 IDEAL = {
     "a1": 1 / 3, "c2": 0.4, "a2": 0.4 / 1.5, "vref": 0.85,
     "gain1_db": None, "gain2_db": None, "pole1_mhz": None, "pole2_mhz": None,
     "slew1_v_per_us": None, "slew2_v_per_us": None, "rc1_mhz": None, "rc2_mhz": None,
     "offset1_mv": 0.0, "kick1_mv": 0.0, "limit1_v": None, "limit2_v": None, "temp_c": None,
-    "ota1_noise_nv": None, "seed": 1,
+    "ota1_noise_nv": None, "ota1_flicker_uv": None, "seed": 1,
 }
 
 UNITY = (1.0, 1.0, 2.0)
@@ -53,7 +53,8 @@ VERTEX_AMPLITUDES_DBFS = (-5.0, -4.5, -4.0, -3.5)
 
 # the model takes an ideal figure as a stand-in that its arithmetic treats as infinite, or
 # for noise as absent
-STAND_IN = {"gain1_db": 400.0, "gain2_db": 400.0, "temp_c": -273.15, "ota1_noise_nv": 0.0}
+STAND_IN = {"gain1_db": 400.0, "gain2_db": 400.0, "temp_c": -273.15, "ota1_noise_nv": 0.0,
+            "ota1_flicker_uv": 0.0}
 LARGE = 1.0e30
 
 
@@ -90,8 +91,9 @@ class Run:
 @dataclass
 class SecondStage:
     """The cascade's second stage: int3's branch ratios on Ci3 (x2, v1 Vref, v2 Vref), int4's
-    on Ci4 (x3, v2 Vref), the OTAs' gains (None for ideal), the output limits and the second
-    comparator's offset and hysteresis."""
+    on Ci4 (x3, v2 Vref), the OTAs' gains, the output limits, the second comparator's offset
+    and hysteresis, and both OTAs' loop crossovers, slew rates and switch time constants, each
+    None for ideal."""
     x2_ratio: float = 0.1875
     v1_ratio: float = 0.025
     v2_ratio: float = 0.2
@@ -104,20 +106,32 @@ class SecondStage:
     offset_mv: float = 0.0
     hysteresis_mv: float = 0.0
     weight: float = 8.0
+    pole3_mhz: float | None = None
+    pole4_mhz: float | None = None
+    slew3_v_per_us: float | None = None
+    slew4_v_per_us: float | None = None
+    rc3_mhz: float | None = None
+    rc4_mhz: float | None = None
 
     def fields(self):
+        settling = (self.pole3_mhz, self.pole4_mhz, self.slew3_v_per_us, self.slew4_v_per_us,
+                    self.rc3_mhz, self.rc4_mhz)
+        for value in settling:
+            if value is not None and not (math.isfinite(value) and value > 0):
+                raise ModelError(f"second stage settling figure {value!r} is not a positive number")
         numbers = (self.x2_ratio, self.v1_ratio, self.v2_ratio, self.c4, self.a4,
                    STAND_IN["gain1_db"] if self.gain3_db is None else self.gain3_db,
                    STAND_IN["gain1_db"] if self.gain4_db is None else self.gain4_db,
                    LARGE if self.limit3_v is None else self.limit3_v,
                    LARGE if self.limit4_v is None else self.limit4_v,
-                   self.offset_mv, self.hysteresis_mv)
+                   self.offset_mv, self.hysteresis_mv,
+                   *(LARGE if value is None else value for value in settling))
         return "1 " + " ".join(repr(float(number)) for number in numbers)
 
 
 # the plan's starting set: g = 1/8, a3 = 0.2, c4 = 0.6, a4 = 2 a3 c4
 PLAN_STAGE = SecondStage()
-NO_STAGE_FIELDS = "0" + " 0.0" * 11
+NO_STAGE_FIELDS = "0" + " 0.0" * 17
 
 
 @dataclass
@@ -164,13 +178,14 @@ def check_params(params):
         if not math.isfinite(value):
             raise ModelError(f"parameter {key} = {value!r} is not a finite number")
     for key in KEYS:
-        signed = ("offset1_mv", "kick1_mv", "temp_c", "seed", "ota1_noise_nv")
+        signed = ("offset1_mv", "kick1_mv", "temp_c", "seed", "ota1_noise_nv", "ota1_flicker_uv")
         if key in signed or params[key] is None:
             continue
         if params[key] <= 0:
             raise ModelError(f"parameter {key} = {params[key]} must be positive")
-    if params["ota1_noise_nv"] is not None and params["ota1_noise_nv"] < 0:
-        raise ModelError(f"parameter ota1_noise_nv = {params['ota1_noise_nv']} is negative")
+    for key in ("ota1_noise_nv", "ota1_flicker_uv"):
+        if params[key] is not None and params[key] < 0:
+            raise ModelError(f"parameter {key} = {params[key]} is negative")
     if params["temp_c"] is not None and params["temp_c"] <= -273.15:
         raise ModelError(f"parameter temp_c = {params['temp_c']} is not above absolute zero")
     if int(params["seed"]) != params["seed"] or not 0 <= params["seed"] < 2 ** 31:
@@ -202,7 +217,8 @@ def plusargs(params, noise):
         if value is None:
             value = STAND_IN.get(key, LARGE)
         args.append(f"+{key}={float(value)!r}")
-    noisy = noise and (params["temp_c"] is not None or params["ota1_noise_nv"] is not None)
+    noisy = noise and any(params[key] is not None
+                          for key in ("temp_c", "ota1_noise_nv", "ota1_flicker_uv"))
     args += [f"+seed={int(params['seed'])}", f"+noise={int(noisy)}"]
     return args
 

@@ -39,7 +39,7 @@ def loop_filter(env):
                            ["gain_db", "pole_mhz", "slew_v_per_us", "rc_mhz", "kick_mv", *TRANSFERS],
                            env)
     span = blocks.simulate(blocks.ROOT / "bench/range.spice", "range",
-                           ["limit1_v", "limit2_v", "ota1_noise_nv"], env)
+                           ["limit1_v", "limit2_v", "ota1_noise_nv", "ota1_flicker_uv"], env)
     params = dict(model.IDEAL)
     params.update({
         "a1": caps["a1"], "c2": caps["c2"], "a2": caps["a2"],
@@ -47,7 +47,8 @@ def loop_filter(env):
         "slew1_v_per_us": int1["slew_v_per_us"], "rc1_mhz": int1["rc_mhz"],
         "kick1_mv": int1["kick_mv"],
         "limit1_v": span["limit1_v"], "limit2_v": span["limit2_v"],
-        "ota1_noise_nv": span["ota1_noise_nv"], "temp_c": float(env["SIGNOFF_TEMP"]),
+        "ota1_noise_nv": span["ota1_noise_nv"], "ota1_flicker_uv": span["ota1_flicker_uv"],
+        "temp_c": float(env["SIGNOFF_TEMP"]),
     })
     return params, int1
 
@@ -69,8 +70,10 @@ def parameters(env, second=True):
     params["offset1_mv"] = offset["offset_mv"]
     if second:
         int2 = blocks.simulate(blocks.ROOT / "bench/int2.spice", "int2",
-                               ["gain_db", "pole_mhz", "c2", "a2"], env)
-        params.update({"gain2_db": int2["gain_db"], "pole2_mhz": int2["pole_mhz"]})
+                               ["gain_db", "pole_mhz", "slew_v_per_us", "rc_mhz", "c2", "a2"],
+                               env)
+        params.update({"gain2_db": int2["gain_db"], "pole2_mhz": int2["pole_mhz"],
+                       "slew2_v_per_us": int2["slew_v_per_us"], "rc2_mhz": int2["rc_mhz"]})
         print(f"model: int2 testbench's settled c2 {int2['c2']:.5f} and a2 {int2['a2']:.5f}, "
               f"netlist's {params['c2']:.5f} and {params['a2']:.5f}", flush=True)
     print_parameters(params, env["SIGNOFF_CORNER"])
@@ -104,9 +107,11 @@ def run_model(params, work):
 
 
 def model_bench():
+    """The single loop's figures, then the cascade's, on the same block testbench runs."""
     env = blocks.environment()
     params, _ = parameters(env)
     run_model(params, Path(env["SIGNOFF_DIR"]))
+    cascade_figures(env, params)
 
 
 def transfer_bench():
@@ -184,13 +189,16 @@ def agreement_bench():
 def second_stage(env, limit_v):
     """The cascade's second stage from the int3 and comparator testbenches at this corner.
 
-    int3's and int4's ratios are the settled steps of the int3 testbench. Their output range
-    is taken as OTA2's, whose topology both OTAs share, and their settling is not modelled.
+    int3's and int4's ratios are the settled steps of the int3 testbench, and their crossovers,
+    slew rates and switch time constants come from the same run. Their output range is taken
+    as OTA2's, whose topology both OTAs share.
     """
     from . import model
 
     stage = blocks.simulate(blocks.ROOT / "bench/int3.spice", "int3",
-                            ["c3", "b3", "a3", "c4", "a4", "gain_db", "int4_gain_db"], env)
+                            ["c3", "b3", "a3", "c4", "a4", "gain_db", "int4_gain_db",
+                             "pole_mhz", "int4_pole_mhz", "slew_v_per_us", "int4_slew_v_per_us",
+                             "rc_mhz", "int4_rc_mhz"], env)
     decision = blocks.simulate(blocks.ROOT / "bench/comparator.spice", "comparator",
                                ["up_mv", "down_mv"], env)
     return model.SecondStage(
@@ -198,15 +206,16 @@ def second_stage(env, limit_v):
         a4=stage["a4"], gain3_db=stage["gain_db"], gain4_db=stage["int4_gain_db"],
         limit3_v=limit_v, limit4_v=limit_v,
         offset_mv=(decision["up_mv"] + decision["down_mv"]) / 2,
-        hysteresis_mv=decision["up_mv"] - decision["down_mv"])
+        hysteresis_mv=decision["up_mv"] - decision["down_mv"],
+        pole3_mhz=stage["pole_mhz"], pole4_mhz=stage["int4_pole_mhz"],
+        slew3_v_per_us=stage["slew_v_per_us"], slew4_v_per_us=stage["int4_slew_v_per_us"],
+        rc3_mhz=stage["rc_mhz"], rc4_mhz=stage["int4_rc_mhz"])
 
 
-def cascade_bench():
+def cascade_figures(env, params):
     """Peak SNDR of the cascade's combined bitstream and the long-run peaks of x3 and x4."""
     from . import model, sndr
 
-    env = blocks.environment()
-    params, _ = parameters(env)
     stage = second_stage(env, params["limit2_v"])
     print(f"cascade: second stage {stage}", flush=True)
     cases = {"nominal": model.scaled(params, 1.0),
@@ -215,9 +224,10 @@ def cascade_bench():
     work = Path(env["SIGNOFF_DIR"])
     sweeps = model.cascade_sweeps(params, cases, stage, bins=sndr.TONE_BINS, work=work)
     for name, result in sweeps.items():
-        print(f"sndr_{name}_db = {result['peak_db']:.3f}")
-        print(f"sndr_{name}_peak_dbfs = {result['peak_dbfs']:g}")
-    print(f"sndr_db = {sndr.worst({n: r['peak_db'] for n, r in sweeps.items()})[1]:.3f}")
+        print(f"cascade_sndr_{name}_db = {result['peak_db']:.3f}")
+        print(f"cascade_sndr_{name}_peak_dbfs = {result['peak_dbfs']:g}")
+    worst = sndr.worst({name: result["peak_db"] for name, result in sweeps.items()})[1]
+    print(f"cascade_sndr_db = {worst:.3f}")
 
     # long runs at 0.6 V and 250 kHz, each case, with the comparator's offset and hysteresis
     jobs = [model.Job(coefficients, tone=model.Tone(model.SWING_VOLTS, model.SWING_BIN,
@@ -225,16 +235,15 @@ def cascade_bench():
                       settle=sndr.SETTLE, record=model.LONG_RUN, watch=1, stage=stage)
             for coefficients in cases.values()]
     runs = model.run_jobs(params, jobs, work=work)
-    print("note: x3_peak_v and x4_peak_v are the largest over 65536 cycles at 0.6 V and "
-          "250 kHz, nominal and +-3% ratios")
-    print(f"x3_peak_v = {max(run.peak_x3 for run in runs):.4f}")
-    print(f"x4_peak_v = {max(run.peak_x4 for run in runs):.4f}")
+    print("note: cascade_x3_peak_v and cascade_x4_peak_v are the largest over 65536 cycles at "
+          "0.6 V and 250 kHz, nominal and +-3% ratios")
+    print(f"cascade_x3_peak_v = {max(run.peak_x3 for run in runs):.4f}")
+    print(f"cascade_x4_peak_v = {max(run.peak_x4 for run in runs):.4f}")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m measure.modelbench")
-    benches = {"model": model_bench, "transfer": transfer_bench, "agreement": agreement_bench,
-               "cascade": cascade_bench}
+    benches = {"model": model_bench, "transfer": transfer_bench, "agreement": agreement_bench}
     parser.add_argument("bench", choices=sorted(benches))
     args = parser.parse_args(argv)
     try:

@@ -23,6 +23,13 @@ APPLIED_DIFFERENCE = 1.0
 BEFORE_EDGE = 0.5e-9
 SWING_NAMES = ["clk", "clko", "dout", "inp", "inn", "x1p", "x1n", "x2p", "x2n"]
 OVERLOAD_NAMES = ["clko", "dout", "inp", "inn", "x1p", "x1n", "x2p", "x2n"]
+CASCADE_NAMES = ["clk", "clko", "dout", "dout2", "inp", "inn", "mode", "x3p", "x3n", "x4p",
+                 "x4n", "bias3", "bias4", "bias_cmp2"]
+# the harness's clock: first rising edge and period
+FIRST_EDGE, PERIOD = 1.0e-6, 50.0e-9
+# stage 2's digital weight, 1 / g, and the cascade record's input level, -3 dBFS
+WEIGHT = 8
+CASCADE_LEVEL = 0.6
 
 
 class BenchError(RuntimeError):
@@ -216,13 +223,99 @@ def spectrum(directory, skip, length=4096, bin=11):
     return {"sndr_db": value, "ones_fraction": np.mean(record), "decisions": bits.size}
 
 
+def combined(v1, v2):
+    """The cascade's output y[n] = v1[n-2] + 8 (v2[n] - 2 v2[n-1] + v2[n-2]), from n = 2."""
+    return v1[:-2] + WEIGHT * (v2[2:] - 2 * v2[1:-1] + v2[:-2])
+
+
+def decode_mean(values, length):
+    """Mean of every sinc2 output of length that fits in the values."""
+    weights = np.convolve(np.ones(length), np.ones(length))
+    if values.size < weights.size:
+        raise BenchError(f"{values.size} values, a sinc2 of length {length} needs {weights.size}")
+    return float(np.mean(np.convolve(values, weights / weights.sum(), mode="valid")))
+
+
+def settled_after(instants, values, tolerance):
+    """First instant from which every value lies within tolerance of the record's last tenth."""
+    final = np.mean(values[-max(values.size // 10, 1):])
+    outside = np.nonzero(np.abs(values - final) > tolerance)[0]
+    if outside.size == 0:
+        return instants[0]
+    if outside[-1] + 1 >= instants.size:
+        raise BenchError("a stage-2 level never settles within the record")
+    return instants[outside[-1] + 1]
+
+
+def cascade(directory, skip, step, guard, length, applied=2 * CASCADE_LEVEL):
+    """Gain error, x3 and x4, DOUT2 and stage 2's wake-up in the cascade record.
+
+    The input is +CASCADE_LEVEL from the start to cycle step and -CASCADE_LEVEL after it. Each
+    level is decoded as the mean of every sinc2 of length that fits in its decisions, from
+    cycle skip, and from guard cycles after the step. The wake-up runs from MODE's mid-rail
+    crossing to the end of the phase 2 from which stage 2's bias lines stay within 1 % and
+    x3's and x4's common mode within 10 mV of their values over the record's last tenth.
+    """
+    time, wave = read_wrdata(directory / "cascade.txt", CASCADE_NAMES)
+    instants, bits1 = decisions(time, wave["clko"], wave["dout"])
+    _, bits2 = decisions(time, wave["clko"], wave["dout2"])
+    cycles = np.floor((instants - FIRST_EDGE) / PERIOD).astype(int)[2:]
+    v1, v2 = 2 * bits1 - 1, 2 * bits2 - 1
+    y, single = combined(v1, v2), v1[2:]
+
+    # gain error of y and of v1 alone, sinc2-decoded over each level
+    def level(values, first, last):
+        chosen = values[(cycles >= first) & (cycles < last)]
+        return VREF * decode_mean(chosen.astype(float), length)
+
+    end = cycles[-1] + 1
+    positive, negative = (skip, step), (step + guard, end)
+    figures = {
+        "gain_error_pct":
+            100.0 * (level(y, *positive) - level(y, *negative) - applied) / applied,
+        "single_gain_error_pct":
+            100.0 * (level(single, *positive) - level(single, *negative) - applied) / applied,
+        "decoded_positive_v": level(y, *positive),
+        "decoded_negative_v": level(y, *negative),
+    }
+
+    # x3, x4 and DOUT2 from cycle skip on, at both levels
+    inside = time >= FIRST_EDGE + skip * PERIOD
+    figures["x3_peak_v"] = float(np.max(np.abs(wave["x3p"] - wave["x3n"])[inside]))
+    figures["x4_peak_v"] = float(np.max(np.abs(wave["x4p"] - wave["x4n"])[inside]))
+    converting = bits2[2:][cycles >= skip]
+    figures["dout2_toggles"] = int(np.sum(np.diff(converting) != 0))
+    figures["dout2_ones"] = float(np.mean(converting))
+
+    # wake-up from MODE rising, on the levels at the end of each phase 2
+    rising = crossings(time, wave["mode"], 0.5 * np.max(wave["mode"]), 1)
+    if rising.size != 1:
+        raise BenchError(f"MODE rises {rising.size} times in the record, once expected")
+    clock, _ = clock_edges(time, wave["clk"])
+    ends = clock[clock > rising[0]] - BEFORE_EDGE
+    awake = []
+    for name in ("bias3", "bias4", "bias_cmp2"):
+        levels = sample(time, wave[name], ends)
+        awake.append(settled_after(ends, levels, 0.01 * abs(np.mean(levels[-10:]))))
+    for plus, minus in (("x3p", "x3n"), ("x4p", "x4n")):
+        common = 0.5 * (sample(time, wave[plus], ends) + sample(time, wave[minus], ends))
+        awake.append(settled_after(ends, common, 0.01))
+    figures["wakeup_ns"] = 1e9 * (max(awake) - rising[0])
+    figures["wakeup_cycles"] = int(np.ceil((max(awake) - rising[0]) / PERIOD))
+    return figures
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="measure.post")
-    parser.add_argument("bench", choices=["swing", "dcgain", "ramp", "overload", "spectrum"])
+    parser.add_argument("bench", choices=["swing", "dcgain", "ramp", "overload", "spectrum",
+                                          "cascade"])
     parser.add_argument("--skip", type=int, required=True, help="start-up cycles left out")
     parser.add_argument("--cycles", type=int, default=320, help="swing: cycles measured")
-    parser.add_argument("--guard", type=int, default=20, help="dcgain: cycles left out after the step")
-    parser.add_argument("--length", type=int, default=40, help="ramp and overload: sinc2 length")
+    parser.add_argument("--guard", type=int, default=20,
+                        help="dcgain and cascade: cycles left out after the step")
+    parser.add_argument("--step", type=int, default=90, help="cascade: cycle of the input step")
+    parser.add_argument("--length", type=int, default=40,
+                        help="ramp, overload and cascade: sinc2 length")
     parser.add_argument("--span", type=float, default=0.6, help="ramp: judged input range, +-V")
     parser.add_argument("--level", type=float, default=-0.5, help="overload: applied input after the step, V")
     parser.add_argument("--hold", type=int, default=40, help="overload: cycles shown back before the end")
@@ -241,6 +334,9 @@ def main(argv=None):
             figures = dcgain(directory, options.skip, options.guard)
         elif options.bench == "ramp":
             figures = ramp(directory, options.skip, options.length, options.span)
+        elif options.bench == "cascade":
+            figures = cascade(directory, options.skip, options.step, options.guard,
+                              options.length)
         elif options.bench == "spectrum":
             figures = spectrum(directory, options.skip)
         else:

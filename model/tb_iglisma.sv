@@ -11,7 +11,8 @@ module tb_iglisma;
   integer job, fields, replay, from_file, watch, settle, record, length, count, level, second;
   real a1, c2, a2, dc, amplitude, bin, x1_start, x2_start, value;
   real x2_ratio, v1_ratio, v2_ratio, c4, a4, gain3_db, gain4_db, limit3_v, limit4_v;
-  real offset2_mv, hysteresis2_mv;
+  real offset2_mv, hysteresis2_mv, pole3_mhz, pole4_mhz, slew3_v_per_us, slew4_v_per_us;
+  real rc3_mhz, rc4_mhz;
 
   // what the cycle loop reads, in real arrays for speed (see the model)
   // tone: dc, amplitude, radians a cycle, cycle number
@@ -29,11 +30,12 @@ module tb_iglisma;
 
   // read the next job, one a line
   task read_job;
-    fields = $fscanf(jobs, "%d %d %d %f %f %f %f %f %f %d %d %d %f %f %s %s %d %f %f %f %f %f %f %f %f %f %f %f\n",
+    fields = $fscanf(jobs, "%d %d %d %f %f %f %f %f %f %d %d %d %f %f %s %s %d %f %f %f %f %f %f %f %f %f %f %f %f %f %f %f %f %f\n",
                      replay, from_file, watch, a1, c2, a2, dc, amplitude, bin, length,
                      settle, record, x1_start, x2_start, inputs_name, dout_name, second,
                      x2_ratio, v1_ratio, v2_ratio, c4, a4, gain3_db, gain4_db, limit3_v,
-                     limit4_v, offset2_mv, hysteresis2_mv);
+                     limit4_v, offset2_mv, hysteresis2_mv, pole3_mhz, pole4_mhz,
+                     slew3_v_per_us, slew4_v_per_us, rc3_mhz, rc4_mhz);
   endtask
 
   // take the next input sample and, when replaying, the next DOUT
@@ -56,14 +58,15 @@ module tb_iglisma;
 
     job = 0;
     read_job;
-    while (fields == 28) begin
+    while (fields == 34) begin
       if (record < 32 || record % 32 != 0)
         $fatal(1, "tb_iglisma: job %0d records %0d cycles, not a multiple of 32", job, record);
 
       // set the model and the stimulus
       dut.coefficients(a1, c2, a2);
       dut.second_stage(second, x2_ratio, v1_ratio, v2_ratio, c4, a4, gain3_db, gain4_db,
-                       limit3_v, limit4_v, offset2_mv, hysteresis2_mv);
+                       limit3_v, limit4_v, offset2_mv, hysteresis2_mv, pole3_mhz, pole4_mhz,
+                       slew3_v_per_us, slew4_v_per_us, rc3_mhz, rc4_mhz);
       dut.start(x1_start, x2_start, settle + record);
       tone[0] = dc;
       tone[1] = amplitude;

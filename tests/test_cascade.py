@@ -103,3 +103,60 @@ def test_simulators_agree_on_the_cascade(monkeypatch):
         runs[engine] = model.run_jobs(params, [job])[0]
     assert np.array_equal(runs["verilator"].bits2, runs["icarus"].bits2)
     assert runs["verilator"].peak_x3 == runs["icarus"].peak_x3
+
+
+def stage_two_replay(x2_before, bits1, stage, vref):
+    """DOUT2 of an ideal, noiseless second stage driven by stage 1's x2 and bits."""
+    x3 = x4 = 0.0
+    bits2 = []
+    for x2, bit in zip(x2_before, bits1):
+        v2 = 1 if x4 > 0.0 else 0
+        dac1, dac2 = (2 * bit - 1) * vref, (2 * v2 - 1) * vref
+        step3 = stage.x2_ratio * x2 - stage.v1_ratio * dac1 - stage.v2_ratio * dac2
+        step4 = stage.c4 * x3 - stage.a4 * dac2
+        x3, x4 = x3 + step3, x4 + step4
+        bits2.append(v2)
+    return np.array(bits2)
+
+
+def cascade_run(params, stage, noise):
+    job = model.Job(model.scaled(params, 1.0), tone=model.Tone(0.6, 163), record=2048, watch=2,
+                    stage=stage)
+    run = model.run_jobs(params, [job], noise=noise)[0]
+    x2_before = np.concatenate(([0.0], run.x2[:-1]))
+    return run, stage_two_replay(x2_before, run.bits, stage, params["vref"])
+
+
+# int3's and int4's figures at tt from the int3 testbench
+SETTLING = {"pole3_mhz": 81.4, "pole4_mhz": 62.3, "slew3_v_per_us": 50.0,
+            "slew4_v_per_us": 34.1, "rc3_mhz": 495.0, "rc4_mhz": 392.0}
+
+
+def test_stage_two_settling_and_noise_are_off_under_ideal_stand_ins():
+    print("\nreplaying the ideal cascade's x2 and v1 through a stage 2 written out in Python")
+    run, replayed = cascade_run(model.IDEAL, model.SecondStage(), noise=True)
+    assert np.array_equal(run.bits2, replayed)
+
+
+def test_stage_two_settling_changes_the_bits():
+    stage = model.SecondStage(**SETTLING)
+    run, replayed = cascade_run(model.IDEAL, stage, noise=False)
+    ideal, _ = cascade_run(model.IDEAL, model.SecondStage(), noise=False)
+    print(f"\n{np.count_nonzero(run.bits2 != replayed)} of {run.bits2.size} DOUT2 bits move "
+          "with stage 2's settling")
+    assert np.array_equal(run.bits, ideal.bits)
+    assert not np.array_equal(run.bits2, replayed)
+
+
+def test_stage_two_noise_changes_the_bits():
+    # kT/C at 27 C; stage 1's own noise moves x2, which the replay takes from the run
+    run, replayed = cascade_run(dict(model.IDEAL, temp_c=27.0), model.SecondStage(), noise=True)
+    print(f"\n{np.count_nonzero(run.bits2 != replayed)} of {run.bits2.size} DOUT2 bits move "
+          "with stage 2's kT/C")
+    assert not np.array_equal(run.bits2, replayed)
+
+
+@pytest.mark.parametrize("name", sorted(SETTLING))
+def test_stage_two_settling_refuses_a_bad_figure(name):
+    with pytest.raises(model.ModelError, match="not a positive number"):
+        model.SecondStage(**{name: 0.0}).fields()

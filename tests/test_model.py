@@ -18,7 +18,7 @@ TYPICAL = {
     "gain1_db": 76.56, "gain2_db": 55.0, "pole1_mhz": 166.7, "pole2_mhz": 110.0,
     "slew1_v_per_us": 200.6, "slew2_v_per_us": None, "rc1_mhz": 979.1, "rc2_mhz": None,
     "offset1_mv": 1.0, "kick1_mv": 0.7, "limit1_v": 1.3, "limit2_v": 1.3, "temp_c": 27.0,
-    "ota1_noise_nv": 10.0, "seed": 1,
+    "ota1_noise_nv": 10.0, "ota1_flicker_uv": None, "seed": 1,
 }
 
 # int1 testbench on the extracted int1 at tt
@@ -146,6 +146,14 @@ def test_same_seed_repeats_and_another_differs():
     assert np.array_equal(first, again)
     assert not np.array_equal(first, other)
     assert not np.array_equal(first, quiet)
+
+
+def test_ota1_flicker_changes_the_bits():
+    tone = model.Tone(0.5, 163)
+    white = model.bits(TYPICAL, tone=tone, record=2048, states=False).bits
+    flicker = model.bits(dict(TYPICAL, ota1_flicker_uv=8.2), tone=tone, record=2048,
+                         states=False).bits
+    assert not np.array_equal(white, flicker)
 
 
 def test_ideal_gain_error_is_small():
@@ -290,6 +298,7 @@ def test_stream_is_the_ideal_loop_after_settling(tmp_path):
     ({"seed": None}, "not a number"),
     ({"limit9_v": 1.0}, "unknown parameters limit9_v"),
     ({"a1": -0.3}, "must be positive"),
+    ({"ota1_flicker_uv": -1.0}, "is negative"),
 ])
 def test_bad_parameters_fail(tmp_path, change, message):
     params = tmp_path / "bad.json"

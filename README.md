@@ -15,18 +15,31 @@ DC gain does not depend on a capacitor ratio.
             VREFP VREFN                      VREFP VREFN
                |    |                           |    |
  INP ---->+--------------+  x1   +--------------+  x2   +------------+  Q   +--------+
- INN ---->|     int1     |======>|     int2     |======>| comparator |--+-->| lshift |--> DOUT
-          | Cs1 1p/Ci1 3p|       | 0.6p,0.4p/1.5p|      | preamp,    |  |   +--------+
-          | folded casc. |       | folded casc. |       | latch, SR  |  |
-          +--------------+       +--------------+       +------------+  |
-                 ^ P1 P1D P2 P2D R1 R0  ^                      ^ P1    |
-                 |                      |                      |       |
+ INN ---->|     int1     |======>|     int2     |==+===>| comparator |--+-->| lshift |--> DOUT
+          | Cs1 1p/Ci1 3p|       | 0.6p,0.4p/1.5p| |    | preamp,    |  |   +--------+
+          | folded casc. |       | folded casc. |  |    | latch, SR  |  |
+          +--------------+       +--------------+  |    +------------+  |
+                 ^ P1 P1D P2 P2D R1 R0  ^          |           ^ P1    |
+                 |                      |          |           |       |
           +--------------------------------------------------------+   |
  CLK ---->|      clkgen: non-overlapping phases, DAC selects       |<--+
           +--------------------------------------------------------+
+                 | P1 P1D P2 P2D R1 R0     x2      |
+                 v                         v       v
+          +------------------------------------------------------------------+
+ MODE --->| stage2: phases gated by MODE, int3 (x2, v1, v2 branches), int4,   |--> lshift --> DOUT2
+          | second comparator on x4, R1_2 and R0_2 from its decision         |
+          +------------------------------------------------------------------+
  CLK ------------------------------------------------------------------> lshift --> CLKO
  IREF --> bias (cascode mirrors, rppd) --> VBP VBPC VBN VBNC to every block
 ```
+
+With MODE high, the cascade's second stage converts stage 1's quantization
+error, taken from x2 and v1 by capacitor ratios, and DOUT2 carries its
+bitstream. The decimator combines the two as
+y[n] = v1[n-2] + 8 (v2[n] - 2 v2[n-1] + v2[n-2]), which leaves stage 1's error
+cancelled and stage 2's shaped to fourth order. With MODE low, stage 2's bias
+is off, its phases stay low, its outputs are held at VCM and DOUT2 is low.
 
 ## Results
 
@@ -154,7 +167,7 @@ goes, before and after the testbenches and the extraction were made cheaper.
 | Port | Direction | Level | Notes |
 | --- | --- | --- | --- |
 | VDD, VSS | supply | 3.0 to 3.6 V | analog supply and ground |
-| VDDD | supply | 1.08 to 1.32 V | core supply of the two output level shifters only |
+| VDDD | supply | 1.08 to 1.32 V | core supply of the three output level shifters only |
 | INP, INN | in | common mode at VCM | full scale +-0.85 V differential |
 | VREFP, VREFN | in | 1.925 V, 1.075 V | reference, 0.85 V apart around VCM |
 | VCM | in | 1.50 V | input common mode and both OTAs' output common mode |
@@ -162,6 +175,8 @@ goes, before and after the testbenches and the extraction were made cheaper.
 | CLK | in | 0 to VDD | 20 MHz, 50% duty, high for phase 1 |
 | DOUT | out | 0 to VDDD | bitstream, high for v = +1 |
 | CLKO | out | 0 to VDDD | CLK for the decimator, which samples DOUT on its falling edge |
+| MODE | in | 0 to VDD | high for the 2-2 cascade, low for the single loop with stage 2 off |
+| DOUT2 | out | 0 to VDDD | stage 2's bitstream, high for v2 = +1, low while MODE is low; sampled with DOUT |
 
 The subcircuit is `iglisma` in `ip/iglisma.spice`, with the ports in the order
 of the table.
@@ -178,11 +193,16 @@ of the table.
 | Level shifter | `ip/lshift.spice` | sg13_hv stages on VDDD, so that no thin-oxide gate sees VDD |
 | Third integrator | `ip/int3.spice` | cascade mode's stage 2: OTA2's topology at half its current, x2 (15), v1 (2) and v2 (16) branches on an 80-unit Ci3 of 25 fF units, MODE low turns its bias off and holds its outputs at VCM |
 | Fourth integrator | `ip/int4.spice` | as int2, at a third of OTA2's current, c4 = 0.6 and a4 = 0.24 on a 25-unit Ci4 |
+| Second stage | `ip/stage2.spice` | int3, int4, a second comparator on x4, stage 1's phases through clkgen's gated driver with MODE as its enable, R1_2 and R0_2 from the decision gated by MODE, DOUT2 through a level shifter |
 
-The third and fourth integrators are not yet in the top cell: the int3
-testbench and the model's `cascade` testbench take them alone, and the top
-cell's MODE pin, second comparator, DAC selects for v2 and DOUT2 shifter are
-listed in `signoff/pending`. Every device carries the reason for its size beside it. Wire loads that the
+The single-loop testbenches simulate stage 2 by its MODE-low stand-in,
+`ip/stage2_off.spice`, which holds only the capacitance that stage 2 puts on
+stage 1's nets with MODE low. The whole stage 2 on transistors roughly
+doubles the time of a whole-modulator cycle, which the CI budget cannot
+carry for every record. The power testbench and the cascade record use the
+transistor stage 2, and the `stage2_ports` and `standin` testbenches check the
+stand-in against it: each port's capacitance at every corner, and DOUT and
+every cycle's x1 and x2 steps of a 50-cycle record at tt. Every device carries the reason for its size beside it. Wire loads that the
 schematics estimate are capacitors named `cw_*`. The first integrator is
 drawn, so its cells carry no estimate and are simulated from their
 extracted layout. The timing and the sizing
@@ -227,18 +247,20 @@ their Python post-processing print.
 | `ota1` | OTA1 alone in a DC feedback servo, one operating point and an AC analysis | gain_db |
 | `int1` | int1 built from its two cells with Tian probes between them, with the bias, the clock generator and int2 as its load; one transient of steps that holds phase 2 and then phase 1, and the loop gains in each held phase | gain_db, pole_mhz, pm_deg, cm_pm_deg, pm_p1_deg, cm_pm_p1_deg, slew_v_per_us, rc_mhz, transfer fractions, kick_mv |
 | `offset` | OTA1 in unity feedback with its clocked CMFB, six clock periods from an operating point, 30 fixed-seed mismatch samples at tt | offset_mv |
-| `int2` | int2 built from its two cells with Tian probes, with the bias, the clock generator and the comparator as its load, as for int1 | gain_db, pole_mhz, pm_deg, cm_pm_deg, pm_p1_deg, cm_pm_p1_deg |
+| `int2` | int2 built from its two cells with Tian probes, with the bias, the clock generator and the comparator as its load, as for int1; the phase-1 loop gains again with int3's x2 branch sampling x2, as in cascade mode | gain_db, pole_mhz, pm_deg, cm_pm_deg, pm_p1_deg, cm_pm_p1_deg, pm_p1_cascade_deg, cm_pm_p1_cascade_deg, slew_v_per_us, rc_mhz |
 | `swing` | whole modulator from a supply ramp, 0.6 V at 250 kHz, four signal periods after 20 start-up cycles | int1_peak_v, int2_peak_v, DOUT timing |
 | `dcgain` | whole modulator at +0.5 V, then -0.5 V, sinc2-decoded and compared with the applied 1.0 V | gain_error_pct, with the pin difference beside it |
 | `ramp` | whole modulator on a slow ramp, sliding sinc2 of 40, judged over +-0.6 V | inl_pct_fs |
-| `power` | whole modulator converting, supply current over one signal period of 80 cycles | power_mw |
+| `power` | whole modulator converting, supply current over one signal period of 80 cycles, with stage 2 on transistors and MODE low | power_mw |
 | `overload` | whole modulator at -0.5 V, 40 cycles at +1.02 V (1.2 times full scale), then -0.5 V for 240 cycles | recovery_cycles, the integrator peaks |
-| `clkgen`, `comparator`, `lshift` | each block on its own; the level shifters drive a kit flip-flop on VDDD | non-overlap, comparator delay, capture errors, setup, hold, thin-gate voltage |
-| `model` | at the corner: the int1, int2, offset and `range` testbenches, a cmim value, the capacitor ratios read from the netlist, then the loop model in Verilator | sndr_db, gain_error_pct, unity_clip_count, unity_sndr_drop_db, int1_peak_v, int2_peak_v, the eight +-3% vertices |
+| `clkgen`, `comparator`, `lshift` | each block on its own; the level shifters drive a kit flip-flop on VDDD; the clock generator also drives stage 2's gated drivers | non-overlap, comparator delay, capture errors, setup, hold, thin-gate voltage, stage 2's non-overlap and x2 hold margin |
+| `model` | at the corner: the int1, int2, offset and `range` testbenches, a cmim value, the capacitor ratios read from the netlist, then the loop model in Verilator; then the int3 and comparator testbenches and the loop model with its second stage | sndr_db, gain_error_pct, unity_clip_count, unity_sndr_drop_db, int1_peak_v, int2_peak_v, the eight +-3% vertices; cascade_sndr_db of the combined bitstream (nominal and +-3% stage-1 ratios, eight tones), cascade_x3_peak_v and cascade_x4_peak_v over 65536 cycles at 0.6 V |
 | `transfer` | at the corner: the int1 and `range` testbenches and a cmim value, then the model's transfer fractions at the int1 testbench's four steps | fraction_error |
 | `agreement` | at the corner: the int1, offset and `range` testbenches, then 120 cycles of the swing stimulus on transistors, whose DOUT and sampled input drive the model's integrators from the same start state | int1_peak_err_pct |
 | `int3` | int3 and int4 from their cells with Tian probes, stage 1's x2 as a source and ideal v1 and v2 selects, the comparator on x4; one transient of steps with MODE rising, then phase 2 and phase 1 held | gain_db, pole_mhz, phase margins of both OTAs in both phases and of their CM loops, slew_v_per_us, rc_mhz, the five settled ratios, mode_off_ua |
-| `cascade` | at the corner: stage 1's testbenches as for `model`, then the int3 and comparator testbenches, then the loop model with its second stage in Verilator | sndr_db of the combined bitstream (nominal and +-3% stage-1 ratios, eight tones), x3_peak_v and x4_peak_v over 65536 cycles at 0.6 V |
+| `cascade_whole` | whole modulator at tt in cascade mode, stage 2 on transistors: MODE rises 3.3 cycles in, +0.6 V (-3 dBFS) to cycle 90, then -0.6 V to cycle 170; each level from cycle 20 and 10 cycles after the step decoded as the mean of every sinc2 of length 20 of y (0.33% at most on the ideal cascade) | gain_error_pct, x3_peak_v, x4_peak_v, dout2_toggles, power_mw, wakeup_ns and wakeup_cycles |
+| `stage2_ports` | stage 2 with MODE low, each port's capacitance at 1 MHz with the phases low and high | port_error_pct against `ip/stage2_off.spice` |
+| `standin` | 50 single-loop cycles at -3 dBFS on the whole top cell, once with stage 2 on transistors and once with its stand-in | bit_differences, x1_step_difference_mv, x2_step_difference_mv |
 | `decimator` | `rtl/sinc3.sv` in Icarus on an 8000-bit model stream and a full-scale stream against a Python decimation, and a reset test | failures, unknown_outputs |
 | `decimator_flow` | the kit's OpenROAD flow on `rtl/sinc3.sv`, slow and fast corners with a 5% derate | violations, setup_slack_ns, hold_slack_ns |
 

@@ -187,12 +187,13 @@ reset are incomplete.
 `model/iglisma.sv` steps the loop one clock cycle at a time in real numbers,
 and the `model` testbench runs it at each corner with parameters taken from
 that corner's own block testbenches: OTA gain and loop-gain crossover from
-the int1 and int2 testbenches, slew and switch time constant from the int1
-testbench (OTA2's stand in as ideal, design review R4-4), OTA1's systematic
-offset, the OTAs' output ranges and OTA1's noise from a DC servo, and a1, c2
-and a2 from the netlist, with the kit's cmim value at the corner. OTA1's noise
-is an estimate from a noise analysis at the held operating point, because
-ngspice has no periodic noise analysis. The int1 testbench also gives the
+the int1 and int2 testbenches, slew and switch time constant from the same
+two testbenches, OTA1's systematic offset, the OTAs' output ranges and OTA1's
+noise from a DC servo, and a1, c2 and a2 from the netlist, with the kit's
+cmim value at the corner. OTA1's noise is an estimate from a noise analysis
+at the held operating point, because ngspice has no periodic noise analysis:
+the white floor at 10 MHz folds in over the phase 2 loop's noise bandwidth,
+and the flicker adds its in-band part only (`doc/runs/cascade-sndr-attempt-2.md`). The int1 testbench also gives the
 phase 1 kick: after each phase 2, x1 moves back against the DAC's step by
 0.7 mV at tt and 1.4 mV at ff_hot, whatever the input. The model adds it to x1
 at the start of every phase 1. It takes 0.25% (tt) to 0.5% (ff_hot) off the

@@ -316,6 +316,68 @@ Figures are from schematic simulation unless a note says otherwise.
   second clock generator, six cycles in place of eight and a 1 TOhm shunt
   on every node in the operating points (0.15 dB of gain) bring it to about
   50 s.
+- The int2 testbench now gives OTA2's slew rate and switch time constant,
+  and the int3 testbench int4's beside int3's, by the int1 testbench's
+  method. At tt OTA2 reads 111.5 V/us and 320 MHz (498 Ohm on Cs2 and Cd2),
+  int3 50.0 V/us and 495 MHz, int4 34.1 V/us and 392 MHz (774 Ohm on 21
+  units). The model settles x2, x3 and x4 with them as it settles x1, and
+  stage 2 also samples short of its settled charge and takes its kT/C from
+  both phases of every branch, on Ci3 = 80 and Ci4 = 25 units.
+- These slopes are mostly the linear tail, not slew. The testbenches' steps
+  are 0.2 to 0.43 V, and each first jumps the wrong way by about its own
+  size, so the 20% to 80% window falls after the slewing. In the waveforms
+  x2 slews at about 200 V/us and x3 at about 120 V/us. The model's settling
+  of OTA2 and stage 2 is therefore pessimistic. Stage 2's jumps are read off
+  the int3 testbench at tt, 0.56 and 0.43 per volt of weighted bottom-plate
+  step for x3 and x4.
+- The top plates' connection at the start of phase 2 kicks x3 and x4 the
+  right way before the jump, by 0.09 V in x4 at tt, which crossed x4's 20%
+  level and read 20.9 V/us. Every slope in the int2 and int3 testbenches now
+  takes the last crossing of its levels. int3's figure is unchanged at tt.
+- int2's switch time constant reads the capacitance of Cs2 and Cd2 from
+  their own devices. A measuring capacitor, as in the int1 and int3
+  testbenches, moved every int2 figure in its sixth digit, because its node
+  changes the transient's rounding. With the test currents alone every
+  figure that the int2 and int3 testbenches printed before is unchanged to
+  the last printed digit. The checks add about 0.5 s to the int2 testbench
+  and 2.7 s to the int3 testbench, whose int4 check has an operating point
+  of its own so that int4's loop gains stay as they were.
+- At tt the cascade moved from 79.361 to 79.383 dB (x3 from 0.4711 to
+  0.4529 V, x4 from 0.4197 to 0.4010 V) and the single loop from 59.889 to
+  59.883 dB, both within the scatter of their estimates.
+
+## Second stage in the top cell
+
+- Stage 2 first shared stage 1's phases. With MODE low its switches would
+  still toggle, costing clock power in the single loop, and int3's x2 branch
+  would still load OTA2. Stage 2 now runs its phases through four of the
+  clock generator's gated drivers with MODE as the enable, fed by stage 1's
+  P1, P1D, P2 and P2D. Its phases come one driver later than stage 1's, so
+  int3 has sampled x2 before stage 1's phase 2 moves it.
+- The second comparator's latch keeps whatever state it powered up in while
+  its clock stays low, so one of R1_2 and R0_2 toggled with MODE low. Q2 and
+  QB2 now pass NOR gates with MODE, so both selects and DOUT2 stay low.
+- With the whole stage 2 on transistors, a whole-modulator cycle took 3.0 s
+  in place of 1.35 s in single-loop mode (the power testbench at tt, 300 s),
+  which would have taken the CI sum past 15,000 s. The single-loop
+  testbenches now use `ip/stage2_off.spice`, which holds only the port
+  capacitance of stage 2 with MODE low, as `bench/stage2_ports.spice`
+  measures it. Over 40 cycles at -3 dBFS the two give the same bits, and each
+  cycle's x1 and x2 steps agree within 0.5 mV. The levels themselves drift
+  apart by up to 12 mV in x2, because a difference of 0.6 mV that x1 picks
+  up in the supply ramp stays in x1 and int2 integrates it.
+- The int3 testbench's operating point fails with MODE low, because every
+  plate in stage 2 then floats. Every whole-modulator deck starts from
+  uncharged capacitors (`uic`) and needs no operating point, and the power
+  testbench runs with MODE low from time zero. The port testbench shunts
+  every node with 1 GOhm, which lets its operating point converge.
+- Single-loop power rose by 19 uW, to 5.926 mW at tt, from the gate load of
+  stage 2's drivers and of int3's v1 selects on stage 1's phases and selects.
+  Cutting stage 2's drivers to 0.4 of the clock generator's width, for loads
+  of about 0.15 pF, brought it to 5.917 mW, still 10 uW above the single
+  loop's figure before stage 2.
+- In cascade mode the first record drew 8.20 mW at tt with full-width
+  drivers for stage 2, against 8 mW.
 
 ## Comparator
 
