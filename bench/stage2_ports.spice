@@ -40,7 +40,7 @@ xs2 vdd 0 vddd x2p x2n vrefp_port vrefn_port vcm_port p1 p1d p2 p2d r1 r1b r0 r0
 + vbp vbpc vbn vbnc mode dout2 stage2
 
 .control
-set ports = ( x2p p1 p1d p2 p2d r1 r1b r0 r0b vbp vbpc vbn vbnc vrefp vcm )
+set ports = ( x2p p1 p1d p2 p2d r1 r1b r0 r0b vbp vbpc vbn vbnc vrefp vrefn vcm )
 
 * measure each port's capacitance at 1 MHz with the phases low, then high, in fF
 foreach level 0 1

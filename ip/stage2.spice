@@ -7,7 +7,7 @@
 + VBP VBPC VBN VBNC MODE DOUT2
 
 * mode inverter
-XMmi_n modeb MODE VSS VSS sg13_hv_nmos w=1u l=0.45u ; drives four small gates
+XMmi_n modeb MODE VSS VSS sg13_hv_nmos w=1u l=0.45u ; drives six small gates
 XMmi_p modeb MODE VDD VDD sg13_hv_pmos w=2u l=0.4u ; twice the NMOS for a mid-rail threshold
 
 * gate stage 1's phases

@@ -2,8 +2,10 @@
 
 * With MODE low stage 2 is static, so stage 1 sees only the capacitance of its ports. The
 * single-loop testbenches use this subcircuit in place of ip/stage2.spice, which roughly halves
-* their time. Each value is the mean of the port's capacitance with the phases low and high,
-* from bench/stage2_ports.spice at tt. The stand-in testbench checks both against each other.
+* their time. Each value is the middle of the port's capacitance over the four corners, each
+* the mean with the phases low and high, from bench/stage2_ports.spice. The 1.4 pF on VDD and
+* the 44 fF and 47 fF on VREFP and VREFN are left out. With them the swing record at ss_cold
+* stopped on a too-small time step, and behind 0.5 Ohm and 10 Ohm they settle in under 0.5 ps.
 .subckt stage2 VDD VSS VDDD X2P X2N VREFP VREFN VCM P1 P1D P2 P2D R1 R1B R0 R0B
 + VBP VBPC VBN VBNC MODE DOUT2
 
@@ -26,14 +28,11 @@ cr0b R0B VSS 6.8f
 * bias lines at the gating switches and cascode gates
 cvbp VBP VSS 2.9f
 cvbpc VBPC VSS 54f
-cvbn VBN VSS 15f
+cvbn VBN VSS 15.3f
 cvbnc VBNC VSS 67f
 
-* references, common mode, supply and MODE
-cvrefp VREFP VSS 41f
-cvrefn VREFN VSS 47f
+* common mode and MODE
 cvcm VCM VSS 840f
-cvdd VDD VSS 1.4p
 cmode MODE VSS 95f
 
 * DOUT2 held low

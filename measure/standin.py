@@ -19,7 +19,9 @@ from .post import BEFORE_EDGE, BenchError, clock_edges, decisions
 from .waveform import WaveformError, read_wrdata, sample
 
 PORTS = ("x2p", "p1", "p1d", "p2", "p2d", "r1", "r1b", "r0", "r0b", "vbp", "vbpc", "vbn",
-         "vbnc", "vrefp", "vcm")
+         "vbnc", "vcm")
+# measured and printed, but left out of the stand-in (ip/stage2_off.spice says why)
+LEFT_OUT = ("vrefp", "vrefn")
 STANDIN = blocks.ROOT / "ip/stage2_off.spice"
 CAPACITOR = re.compile(r"^c(\S+)\s+\S+\s+VSS\s+([0-9.]+)([fp])\s*$", re.IGNORECASE)
 NAMES = ["clk", "clko", "dout", "x1p", "x1n", "x2p", "x2n"]
@@ -80,6 +82,12 @@ def port_error(directory):
         mean = (measured[names[0]] + measured[names[1]]) / 2
         worst = max(worst, 100.0 * abs(caps[port] - mean) / mean)
         print(f"standin: {port} {mean:.2f} fF on transistors, {caps[port]:g} fF in the stand-in",
+              file=sys.stderr, flush=True)
+    for port in LEFT_OUT:
+        levels = [measured.get(f"{port}_cap{level}_ff") for level in (0, 1)]
+        if None in levels:
+            raise BenchError(f"standin: {port}'s capacitance not in the port testbench's log")
+        print(f"standin: {port} {sum(levels) / 2:.2f} fF on transistors, left out of the stand-in",
               file=sys.stderr, flush=True)
     return worst
 

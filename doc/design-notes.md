@@ -366,6 +366,14 @@ Figures are from schematic simulation unless a note says otherwise.
   cycle's x1 and x2 steps agree within 0.5 mV. The levels themselves drift
   apart by up to 12 mV in x2, because a difference of 0.6 mV that x1 picks
   up in the supply ramp stays in x1 and int2 integrates it.
+- With the stand-in's first values the swing and dcgain records at ss_cold
+  stopped on a too-small time step reported at VDD. Taking 1.4 pF off VDD
+  moved the stop from 12.2 us to 7.3 us, and a 10 pF decoupling capacitor on
+  the die did not move it. Without the 44 fF and 47 fF on VREFP and VREFN the
+  record ran past it, and without the 840 fF on VCM alone it stopped at
+  3.8 us. The stand-in now leaves VDD, VREFP and VREFN bare. Behind their
+  0.5 Ohm and 10 Ohm sources those capacitors settle in under 0.5 ps, so
+  stage 1 cannot see them. The port testbench still prints their values.
 - The int3 testbench's operating point fails with MODE low, because every
   plate in stage 2 then floats. Every whole-modulator deck starts from
   uncharged capacitors (`uic`) and needs no operating point, and the power

@@ -40,5 +40,17 @@ model --corner tt`, 2026-12-25, int1 extracted) read:
 | -3% | 80.85 | -3 |
 
 The row asks for 80 dB, which tt now meets with 0.85 dB to spare. The
-single loop's figure in the same run moved from 59.89 to 60.03 dB. The
-other corners are judged in CI, and the README's table gives their figures.
+single loop's figure in the same run moved from 59.89 to 60.03 dB.
+
+The CI run on commit d5e6d71 gave the worst case at each corner:
+
+| Corner | OTA1 floor (nV/rtHz) | OTA1 in-band flicker (uV) | Cascade (dB) | Set by |
+| --- | --- | --- | --- | --- |
+| tt | 5.68 | 8.24 | 80.85 | -3% |
+| ss_cold | 5.21 | 7.87 | 81.22 | -3% |
+| ss_hot | 6.64 | 9.55 | 79.73 | -3% (83.29 nominal, 81.87 at +3%) |
+| ff_hot | 6.32 | 8.69 | 80.23 | -3% |
+
+ss_hot misses by 0.27 dB, where OTA1 is noisiest. The row stays open after
+this attempt. The third attempt can weigh a larger Cs1 or a quieter OTA1
+against the single loop's rows, which both would move.
