@@ -6,10 +6,13 @@
 .include $ROOT/ip/int4.spice
 .include $ROOT/ip/stage2.spice
 .include $ROOT/bench/lib/modulator.spice
+xdut vdd vss vddd inp inn refp refn cm iref clk dout clko mode dout2 iglisma
+cload_dout2 dout2 vss 5f
 
-* MODE rises 3.3 cycles in, away from every clock edge
+* MODE through 100 ohm, rising 3.3 cycles in, away from every clock edge
 .param tmode={tclk+3.3*period}
 vmode mode_src 0 pwl(0 0 {tmode} 0 {tmode+1n} {vdd})
+rmode mode_src mode 100
 
 * +0.6 V differential (-3 dBFS) to cycle 90, then -0.6 V to cycle 170, stepped in phase 2
 * A cascade cycle costs about 7 s on transistors, five times a single-loop one, so the record

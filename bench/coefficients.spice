@@ -1,12 +1,9 @@
 * Iglisma first integrator coefficients on a DC record
-.include $ROOT/ip/iglisma.spice
+.include $ROOT/ip/iglisma_single.spice
 .include $ROOT/ip/int1.spice
 .include $ROOT/ip/int2.spice
-.include $ROOT/ip/stage2_off.spice
 .include $ROOT/bench/lib/modulator.spice
-
-* single-loop mode
-vmode mode_src 0 0
+xdut vdd vss vddd inp inn refp refn cm iref clk dout clko iglisma_single
 
 * +0.5 V for 70 cycles, -0.5 V for 50, +0.25 V for 50, each step in phase 2
 .param t1={tclk+70*period+0.7*period} t2={t1+50*period} t3={t2+50*period}

@@ -1,12 +1,9 @@
 * Iglisma DC gain bench
-.include $ROOT/ip/iglisma.spice
+.include $ROOT/ip/iglisma_single.spice
 .include $ROOT/ip/int1.spice
 .include $ROOT/ip/int2.spice
-.include $ROOT/ip/stage2_off.spice
 .include $ROOT/bench/lib/modulator.spice
-
-* single-loop mode
-vmode mode_src 0 0
+xdut vdd vss vddd inp inn refp refn cm iref clk dout clko iglisma_single
 
 * +0.5 V differential for 135 cycles, then -0.5 V for 135, stepped in phase 2
 * The sinc2 decode of 115 decisions a level is within 0.15 % on the ideal loop for offsets up to 20 mV.

@@ -1,12 +1,9 @@
 * Iglisma overload bench
-.include $ROOT/ip/iglisma.spice
+.include $ROOT/ip/iglisma_single.spice
 .include $ROOT/ip/int1.spice
 .include $ROOT/ip/int2.spice
-.include $ROOT/ip/stage2_off.spice
 .include $ROOT/bench/lib/modulator.spice
-
-* single-loop mode
-vmode mode_src 0 0
+xdut vdd vss vddd inp inn refp refn cm iref clk dout clko iglisma_single
 
 * -0.5 V differential for 20 cycles, +1.02 V (1.2 times full scale) for 40, then -0.5 V
 * for 240, each step in phase 2

@@ -6,9 +6,12 @@
 .include $ROOT/ip/int4.spice
 .include $ROOT/ip/stage2.spice
 .include $ROOT/bench/lib/modulator.spice
+xdut vdd vss vddd inp inn refp refn cm iref clk dout clko mode dout2 iglisma
+cload_dout2 dout2 vss 5f
 
-* single-loop mode, with stage 2 on transistors rather than its stand-in
+* single-loop mode, with stage 2 on transistors
 vmode mode_src 0 0
+rmode mode_src mode 100
 
 * -3 dBFS sine while converting
 vinp inp_src in_cm sin(0 0.3 250k {tclk})

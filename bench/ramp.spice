@@ -1,12 +1,9 @@
 * Iglisma ramp bench
-.include $ROOT/ip/iglisma.spice
+.include $ROOT/ip/iglisma_single.spice
 .include $ROOT/ip/int1.spice
 .include $ROOT/ip/int2.spice
-.include $ROOT/ip/stage2_off.spice
 .include $ROOT/bench/lib/modulator.spice
-
-* single-loop mode
-vmode mode_src 0 0
+xdut vdd vss vddd inp inn refp refn cm iref clk dout clko iglisma_single
 
 * hold -0.75 V for 20 cycles, then ramp to +0.75 V over 420 cycles
 * The ramp runs past +-0.6 V by half a sinc2 window, so that the decoded values

@@ -1,12 +1,9 @@
 * Iglisma output spectrum at tt
-.include $ROOT/ip/iglisma.spice
+.include $ROOT/ip/iglisma_single.spice
 .include $ROOT/ip/int1.spice
 .include $ROOT/ip/int2.spice
-.include $ROOT/ip/stage2_off.spice
 .include $ROOT/bench/lib/modulator.spice
-
-* single-loop mode
-vmode mode_src 0 0
+xdut vdd vss vddd inp inn refp refn cm iref clk dout clko iglisma_single
 
 * -6 dBFS (0.426 V peak differential) at bin 11 of 4096, 53.71 kHz
 .param ftone={11*20e6/4096} vpeak={0.85*10**(-6/20)}

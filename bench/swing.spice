@@ -1,12 +1,9 @@
 * Iglisma swing bench
-.include $ROOT/ip/iglisma.spice
+.include $ROOT/ip/iglisma_single.spice
 .include $ROOT/ip/int1.spice
 .include $ROOT/ip/int2.spice
-.include $ROOT/ip/stage2_off.spice
 .include $ROOT/bench/lib/modulator.spice
-
-* single-loop mode
-vmode mode_src 0 0
+xdut vdd vss vddd inp inn refp refn cm iref clk dout clko iglisma_single
 
 * 0.6 V peak differential at 250 kHz, four signal periods of 80 cycles after 20 start-up cycles
 vinp inp_src in_cm sin(0 0.3 250k {tclk})

@@ -1,8 +1,9 @@
 * Modulator harness
 
-* The including deck drives inp_src and inn_src from in_cm, and MODE at mode_src. Every
-* supply, reference and bias ramps up together from zero, and the transient runs with uic,
-* so the circuit starts with every capacitor uncharged.
+* The including deck drives inp_src and inn_src from in_cm and places the modulator as xdut
+* right after this file, as iglisma_single or as iglisma with MODE and DOUT2. Every supply,
+* reference and bias ramps up together from zero, and the transient runs with uic, so the
+* circuit starts with every capacitor uncharged.
 
 * Integrate with ngspice's default trapezoidal method at reltol 2e-3. On a DC record at
 * ff_hot the first integrator's fitted terms lie within 0.02 % of gain and 0.05 mV of kick of
@@ -47,12 +48,6 @@ vin_cm in_cm 0 pwl(0 0 {tramp} {vcm})
 rinp inp_src inp 100
 rinn inn_src inn 100
 
-* MODE through 100 ohm from mode_src, which the including deck drives
-rmode mode_src mode 100
-
 * decimator side: a kit flip-flop's clock and data pins, about 5 fF each
 cload_dout dout vss 5f
-cload_dout2 dout2 vss 5f
 cload_clko clko vss 5f
-
-xdut vdd vss vddd inp inn refp refn cm iref clk dout clko mode dout2 iglisma

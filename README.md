@@ -195,14 +195,15 @@ of the table.
 | Fourth integrator | `ip/int4.spice` | as int2, at a third of OTA2's current, c4 = 0.6 and a4 = 0.24 on a 25-unit Ci4 |
 | Second stage | `ip/stage2.spice` | int3, int4, a second comparator on x4, stage 1's phases through clkgen's gated driver with MODE as its enable, R1_2 and R0_2 from the decision gated by MODE, DOUT2 through a level shifter |
 
-The single-loop testbenches simulate stage 2 by its MODE-low stand-in,
-`ip/stage2_off.spice`, which holds only the capacitance that stage 2 puts on
-stage 1's nets with MODE low. The whole stage 2 on transistors roughly
-doubles the time of a whole-modulator cycle, which the CI budget cannot
-carry for every record. The power testbench and the cascade record use the
-transistor stage 2, and the `stage2_ports` and `standin` testbenches check the
-stand-in against it: each port's capacitance at every corner, and DOUT and
-every cycle's x1 and x2 steps of a 50-cycle record at tt. Every device carries the reason for its size beside it. Wire loads that the
+The single-loop testbenches place `iglisma_single` (`ip/iglisma_single.spice`),
+the top cell as it was signed off before the cascade, with stage 2 left out.
+With MODE low stage 2 is static and puts a few femtofarads on stage 1's nets,
+while on transistors it doubles the time of a whole-modulator cycle, which
+the CI budget cannot carry for every record. The power testbench and the
+cascade record place `iglisma` with stage 2 on transistors, and the
+`standin` testbench checks the two against each other: a 50-cycle record at
+-3 dBFS at tt must give the same DOUT, and every cycle's x1 and x2 steps must
+agree within 1 mV. Every device carries the reason for its size beside it. Wire loads that the
 schematics estimate are capacitors named `cw_*`. The first integrator is
 drawn, so its cells carry no estimate and are simulated from their
 extracted layout. The timing and the sizing
@@ -259,8 +260,7 @@ their Python post-processing print.
 | `agreement` | at the corner: the int1, offset and `range` testbenches, then 120 cycles of the swing stimulus on transistors, whose DOUT and sampled input drive the model's integrators from the same start state | int1_peak_err_pct |
 | `int3` | int3 and int4 from their cells with Tian probes, stage 1's x2 as a source and ideal v1 and v2 selects, the comparator on x4; one transient of steps with MODE rising, then phase 2 and phase 1 held | gain_db, pole_mhz, phase margins of both OTAs in both phases and of their CM loops, slew_v_per_us, rc_mhz, the five settled ratios, mode_off_ua |
 | `cascade_whole` | whole modulator at tt in cascade mode, stage 2 on transistors: MODE rises 3.3 cycles in, +0.6 V (-3 dBFS) to cycle 90, then -0.6 V to cycle 170; each level from cycle 20 and 10 cycles after the step decoded as the mean of every sinc2 of length 20 of y (0.33% at most on the ideal cascade) | gain_error_pct, x3_peak_v, x4_peak_v, dout2_toggles, power_mw, wakeup_ns and wakeup_cycles |
-| `stage2_ports` | stage 2 with MODE low, each port's capacitance at 1 MHz with the phases low and high | port_error_pct against `ip/stage2_off.spice` |
-| `standin` | 50 single-loop cycles at -3 dBFS on the whole top cell, once with stage 2 on transistors and once with its stand-in | bit_differences, x1_step_difference_mv, x2_step_difference_mv |
+| `standin` | 50 single-loop cycles at -3 dBFS, once on `iglisma` with stage 2 on transistors and MODE low and once on `iglisma_single` | bit_differences, x1_step_difference_mv, x2_step_difference_mv |
 | `decimator` | `rtl/sinc3.sv` in Icarus on an 8000-bit model stream and a full-scale stream against a Python decimation, and a reset test | failures, unknown_outputs |
 | `decimator_flow` | the kit's OpenROAD flow on `rtl/sinc3.sv`, slow and fast corners with a 5% derate | violations, setup_slack_ns, hold_slack_ns |
 

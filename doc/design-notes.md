@@ -360,25 +360,30 @@ Figures are from schematic simulation unless a note says otherwise.
 - With the whole stage 2 on transistors, a whole-modulator cycle took 3.0 s
   in place of 1.35 s in single-loop mode (the power testbench at tt, 300 s),
   which would have taken the CI sum past 15,000 s. The single-loop
-  testbenches now use `ip/stage2_off.spice`, which holds only the port
-  capacitance of stage 2 with MODE low, as `bench/stage2_ports.spice`
-  measures it. Over 40 cycles at -3 dBFS the two give the same bits, and each
-  cycle's x1 and x2 steps agree within 0.5 mV. The levels themselves drift
-  apart by up to 12 mV in x2, because a difference of 0.6 mV that x1 picks
-  up in the supply ramp stays in x1 and int2 integrates it.
-- With the stand-in's first values the swing and dcgain records at ss_cold
-  stopped on a too-small time step reported at VDD. Taking 1.4 pF off VDD
-  moved the stop from 12.2 us to 7.3 us, and a 10 pF decoupling capacitor on
-  the die did not move it. Without the 44 fF and 47 fF on VREFP and VREFN the
-  record ran past it, and without the 840 fF on VCM alone it stopped at
-  3.8 us. The stand-in now leaves VDD, VREFP and VREFN bare. Behind their
-  0.5 Ohm and 10 Ohm sources those capacitors settle in under 0.5 ps, so
-  stage 1 cannot see them. The port testbench still prints their values.
+  testbenches first used a stand-in for stage 2 that held only its port
+  capacitance with MODE low, from 2 fF on each phase to 840 fF on VCM, as an
+  AC testbench measured it. Over 40 cycles at -3 dBFS it gave the same bits
+  as the transistor stage 2, and each cycle's x1 and x2 steps agreed within
+  0.5 mV.
+- With the stand-in, whole-modulator records stopped on a too-small time
+  step reported at VDD: swing and dcgain at ss_cold in one CI run, swing and
+  the agreement record at ff_hot and dcgain at ss_hot in the next, after
+  the capacitors on VDD, VREFP and VREFN were taken out. A 10 pF capacitor on
+  the die's VDD and a transient iteration limit of 100 left the stop where
+  it was (swing at ff_hot, 6.40 us). Any small change of the netlist moves
+  the records onto another trajectory, on which one corner or another stops.
+  The single-loop testbenches now place `iglisma_single`, the netlist that
+  ran at every corner before the cascade, and the `standin` testbench holds
+  it against `iglisma` with MODE low.
+- The levels of x1 and x2 drift apart by up to 12 mV in x2 between the two
+  netlists, because a difference of 0.6 mV that x1 picks up in the supply
+  ramp stays in x1 and int2 integrates it, so the check compares each
+  cycle's steps.
 - The int3 testbench's operating point fails with MODE low, because every
   plate in stage 2 then floats. Every whole-modulator deck starts from
   uncharged capacitors (`uic`) and needs no operating point, and the power
-  testbench runs with MODE low from time zero. The port testbench shunts
-  every node with 1 GOhm, which lets its operating point converge.
+  testbench runs with MODE low from time zero. An AC testbench with 1 GOhm
+  on every node found an operating point.
 - Single-loop power rose by 19 uW, to 5.926 mW at tt, from the gate load of
   stage 2's drivers and of int3's v1 selects on stage 1's phases and selects.
   Cutting stage 2's drivers to 0.4 of the clock generator's width, for loads
