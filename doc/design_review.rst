@@ -289,7 +289,7 @@ not in ``signoff/pending``.
        every corner.
      - partly covered: the model testbench's cascade_x3_peak_v and
        cascade_x4_peak_v rows at every corner (0.46 and 0.40 V at tt), and the
-       ``cascade_whole`` transistor record at tt (0.48 and 0.26 V at +-0.6 V);
+       ``cascade_whole`` transistor record at tt (0.46 and 0.25 V at +-0.6 V);
        the transistor swing at the other corners comes with the cascade's
        corners
    * - CR4

@@ -43,20 +43,22 @@ is off, its phases stay low, its outputs are held at VCM and DOUT2 is low.
 
 ## Results
 
-The table comes from one run of CI's script on a clean clone of commit aee0a55 on 2026-12-25
+The table comes from one run of CI's script on a clean clone of commit 99ebcf5 on 2026-12-25
 (`HOME=$(mktemp -d) CI=true bash .ci/run`), which ended with `SIGNOFF OPEN` for
 `signoff/iglisma.toml` and `SIGNOFF PASS` for `signoff/int1.toml`. The first integrator's
 two cells, int1_ota and int1_sc, are simulated from their extracted layout (capacitance
 only, parallel fingers merged, `ip/layout/extract.py`) in every testbench that holds them,
 and the other blocks from their schematics. The last column names the extracted cells of
 each row, because signoff's own record calls a testbench "schematic" while any cell in it
-is. The model rows come from the loop model, whose parameters came from block testbenches on
-those netlists at the same corner, and the decimator rows from the RTL and its routed
-netlist. `make results` writes the table from the last sign-off run's
-`build/signoff/iglisma/spec/values.csv`. The offset row shows mean - 3 sigma and
-mean + 3 sigma over its 30 samples. The overload row is held at tt and ss_cold only.
-model_sndr is below its row by analysis and stands in `signoff/pending` with its best
-figure (`doc/runs/model-sndr-attempt-1.md` to `-3.md`).
+is. The single-loop whole-modulator rows come from `iglisma_single`, and the power, cascade
+record and stand-in rows from `iglisma` with stage 2 on transistors. The model rows come from
+the loop model, whose parameters came from block testbenches on those netlists at the same
+corner, and the decimator rows from the RTL and its routed netlist. `make results` writes the
+table from the last sign-off run's `build/signoff/iglisma/spec/values.csv`. The offset row
+shows mean - 3 sigma and mean + 3 sigma over its 30 samples. The overload row is held at tt
+and ss_cold only. model_sndr is below its row by analysis and stands in `signoff/pending`
+with its best figure (`doc/runs/model-sndr-attempt-1.md` to `-3.md`), as do cascade_sndr
+after its second attempt (`doc/runs/cascade-sndr-attempt-2.md`) and single_loop_power.
 
 Figures from `HOME=$(mktemp -d) CI=true bash .ci/run`; the last column says which netlist was simulated.
 
@@ -76,13 +78,13 @@ Figures from `HOME=$(mktemp -d) CI=true bash .ci/run`; the last column says whic
 | swing_int2 | swing.int2_peak_v | <= 1 | 0.5594 | 0.388 | 0.4206 | 0.4024 | V | int1_ota and int1_sc extracted, the rest schematic |
 | gain_error | dcgain.gain_error_pct | >= -2 <= 2 | 0.2524 | 0.2001 | 0.09541 | 0.5663 | % | int1_ota and int1_sc extracted, the rest schematic |
 | transfer | ramp.inl_pct_fs | <= 1 | 0.3994 |  |  |  | % FS | int1_ota and int1_sc extracted, the rest schematic |
-| power | power.power_mw | <= 8 | 5.907 |  |  |  | mW | int1_ota and int1_sc extracted, the rest schematic |
-| model_sndr | model.sndr_db | >= 60 | 59.89 | 59.83 | 59.96 | 60.31 | dB | model, with block figures from int1_ota and int1_sc extracted, the rest schematic |
-| model_sndr_stretch | model.sndr_db | >= 64 (stretch) | 59.89 | 59.83 | 59.96 | 60.31 | dB | model, with block figures from int1_ota and int1_sc extracted, the rest schematic |
-| model_gain_error | model.gain_error_pct | >= -2 <= 2 | 0.2335 | 0.0385 | 0.0193 | 0.4871 | % | model, with block figures from int1_ota and int1_sc extracted, the rest schematic |
+| power | power.power_mw | <= 8 | 5.917 |  |  |  | mW | int1_ota and int1_sc extracted, the rest schematic |
+| model_sndr | model.sndr_db | >= 60 | 60.03 | 59.83 | 59.71 | 60.18 | dB | model, with block figures from int1_ota and int1_sc extracted, the rest schematic |
+| model_sndr_stretch | model.sndr_db | >= 64 (stretch) | 60.03 | 59.83 | 59.71 | 60.18 | dB | model, with block figures from int1_ota and int1_sc extracted, the rest schematic |
+| model_gain_error | model.gain_error_pct | >= -2 <= 2 | 0.2335 | 0.0385 | 0.0193 | 0.4872 | % | model, with block figures from int1_ota and int1_sc extracted, the rest schematic |
 | model_agreement | agreement.int1_peak_err_pct | <= 10 | 0.3144 | 0.6535 | 0.3565 | 1.413 | % | transistors against the model, int1_ota and int1_sc extracted, the rest schematic |
-| unity_clipping | model.unity_clip_count | >= 1 | 7376 | 6555 | 1.229e+04 | 7878 | cycles | model, with block figures from int1_ota and int1_sc extracted, the rest schematic |
-| unity_sndr_drop | model.unity_sndr_drop_db | >= 3 | 24.37 | 36.78 | 40.56 | 25.02 | dB | model, with block figures from int1_ota and int1_sc extracted, the rest schematic |
+| unity_clipping | model.unity_clip_count | >= 1 | 6121 | 9832 | 1.233e+04 | 8194 | cycles | model, with block figures from int1_ota and int1_sc extracted, the rest schematic |
+| unity_sndr_drop | model.unity_sndr_drop_db | >= 3 | 26.34 | 38.97 | 41.98 | 26.39 | dB | model, with block figures from int1_ota and int1_sc extracted, the rest schematic |
 | decimator_bench | decimator.failures | <= 0 | 0 |  |  |  | mismatches | RTL in Icarus |
 | decimator_reset | decimator.unknown_outputs | <= 0 | 0 |  |  |  | bits | RTL in Icarus |
 | decimator_route | decimator_flow.violations | <= 0 | 0 |  |  |  | markers | OpenROAD flow, routed netlist |
@@ -94,7 +96,7 @@ Figures from `HOME=$(mktemp -d) CI=true bash .ci/run`; the last column says whic
 | int2_cm_pm_p1 | int2.cm_pm_p1_deg | >= 45 | 84.21 | 82.39 | 83.84 | 87.05 | deg | schematic |
 | overload_recovery | overload.recovery_cycles | <= 200 | 128 | 106 |  |  | cycles | int1_ota and int1_sc extracted, the rest schematic |
 | model_transfer | transfer.fraction_error | <= 0.001 | 0.0001474 | 0.0002033 | 0.0001799 | 0.00019 |  | model against transistors, int1_ota and int1_sc extracted, the rest schematic |
-| clock_nonoverlap | clkgen.nonoverlap_ns | >= 0.8 <= 3 | 1.503 | 1.625 | 2.103 | 1.471 | ns | schematic |
+| clock_nonoverlap | clkgen.nonoverlap_ns | >= 0.8 <= 3 | 1.505 | 1.628 | 2.105 | 1.472 | ns | schematic |
 | comparator_delay | comparator.delay_ns | <= 6 | 1.439 | 1.595 | 2.033 | 1.38 | ns | schematic |
 | shifter_capture | lshift.capture_errors | <= 0 | 0 | 0 | 0 | 0 | bits | schematic |
 | shifter_setup | lshift.setup_ns | >= 0 | 12.87 | 12.83 | 12.78 | 12.87 | ns | schematic |
@@ -110,9 +112,22 @@ Figures from `HOME=$(mktemp -d) CI=true bash .ci/run`; the last column says whic
 | int4_cm_pm_p1 | int3.int4_cm_pm_p1_deg | >= 45 | 81.21 | 79.69 | 80 | 82.93 | deg | schematic |
 | int3_x2_ratio | int3.c3 | >= 0.1856 <= 0.1894 | 0.1874 | 0.1874 | 0.1868 | 0.1874 |  | schematic |
 | stage2_off_current | int3.mode_off_ua | <= 10 | 0.02582 | 0.04735 | 0.03312 | 0.05691 | uA | schematic |
-| cascade_sndr | cascade.sndr_db | >= 80 | 79.36 | 79.82 | 79.17 | 78.92 | dB | int1_ota and int1_sc extracted, the rest schematic |
-| cascade_x3 | cascade.x3_peak_v | <= 1 | 0.4711 | 0.4465 | 0.4675 | 0.4635 | V | int1_ota and int1_sc extracted, the rest schematic |
-| cascade_x4 | cascade.x4_peak_v | <= 1 | 0.4197 | 0.3714 | 0.4231 | 0.4208 | V | int1_ota and int1_sc extracted, the rest schematic |
+| cascade_sndr | model.cascade_sndr_db | >= 80 | 80.85 | 81.22 | 79.73 | 80.23 | dB | model, with block figures from int1_ota and int1_sc extracted, the rest schematic |
+| cascade_x3 | model.cascade_x3_peak_v | <= 1 | 0.4602 | 0.443 | 0.4519 | 0.466 | V | model, with block figures from int1_ota and int1_sc extracted, the rest schematic |
+| cascade_x4 | model.cascade_x4_peak_v | <= 1 | 0.4008 | 0.3683 | 0.3791 | 0.4246 | V | model, with block figures from int1_ota and int1_sc extracted, the rest schematic |
+| int2_pm_p1_cascade | int2.pm_p1_cascade_deg | >= 45 | 90.07 | 94.09 | 95.68 | 87.5 | deg | schematic |
+| int2_cm_pm_p1_cascade | int2.cm_pm_p1_cascade_deg | >= 45 | 94.72 | 96.89 | 97.9 | 93.98 | deg | schematic |
+| stage2_nonoverlap | clkgen.stage2_nonoverlap_ns | >= 0.8 <= 3 | 1.4 | 1.511 | 1.989 | 1.377 | ns | schematic |
+| x2_hold_margin | clkgen.x2_hold_margin_ns | >= 0.8 | 0.8303 | 0.8607 | 1.182 | 0.846 | ns | schematic |
+| cascade_whole_x3 | cascade_whole.x3_peak_v | <= 1 | 0.4642 |  |  |  | V | int1_ota and int1_sc extracted, the rest schematic |
+| cascade_whole_x4 | cascade_whole.x4_peak_v | <= 1 | 0.2496 |  |  |  | V | int1_ota and int1_sc extracted, the rest schematic |
+| cascade_dout2 | cascade_whole.dout2_toggles | >= 1 | 103 |  |  |  | edges | int1_ota and int1_sc extracted, the rest schematic |
+| cascade_gain_error | cascade_whole.gain_error_pct | >= -2 <= 2 | 0.4284 |  |  |  | % | int1_ota and int1_sc extracted, the rest schematic |
+| cascade_power | cascade_whole.power_mw | <= 8 | 7.992 |  |  |  | mW | int1_ota and int1_sc extracted, the rest schematic |
+| single_loop_power | power.power_mw | <= 5.907 | 5.917 |  |  |  | mW | int1_ota and int1_sc extracted, the rest schematic |
+| standin_bits | standin.bit_differences | <= 0 | 0 |  |  |  | bits | int1_ota and int1_sc extracted, the rest schematic |
+| standin_x1_steps | standin.x1_step_difference_mv | <= 1 | 0.3628 |  |  |  | mV | int1_ota and int1_sc extracted, the rest schematic |
+| standin_x2_steps | standin.x2_step_difference_mv | <= 1 | 0.722 |  |  |  | mV | int1_ota and int1_sc extracted, the rest schematic |
 
 ## Planted faults
 
@@ -152,15 +167,16 @@ signed off; `SIGNOFF OPEN` means every failure is on the list in
 | `make spectrum` | a 4198-cycle transistor record at tt and the SNDR of its last 4096 decisions, about three hours (`doc/runs/spectrum.md`) |
 
 CI calls `.ci/run`, which installs the Python packages, runs `make test` and
-prints `signoff/pending`. The CI run named under Results took 27 minutes on
-eight cores (1607 s), and its testbench and fault runs add up to 10,623 s of
-simulator time, inside the project's aims of 35 minutes and 12,000 s with the
-cascade's parts (the single loop's testbenches alone took 8326 s on commit
-4842c83, against 10,000 s), so a two-core machine needs about 95 minutes. The
-whole-modulator records (swing, dcgain, overload, ramp, power and the
-agreement record) take most of it, each clock cycle of the transistor-level
-modulator costing about 1.3 s. `doc/runs/ci-time.md` records where the time
-goes, before and after the testbenches and the extraction were made cheaper.
+prints `signoff/pending`. The CI run named under Results took 36 minutes on
+eight cores (2174 s), over the 35 minutes that the project aims at with the
+cascade, and its testbench and fault runs add up to 11,262 s of simulator
+time, inside the 12,000 s allowed with the cascade's parts, so a two-core
+machine needs about 100 minutes. The cascade's transistor record takes 13
+minutes and started 19 minutes into the run, which set the wall time; the
+miss is listed in `signoff/pending`. The whole-modulator records (swing,
+dcgain, overload, ramp, power, the agreement record and the cascade record)
+take most of the sum, each single-loop cycle costing about 1.3 s and each
+cascade cycle about 4 s. `doc/runs/ci-time.md` records where the time goes.
 
 ## Top cell
 

@@ -22,7 +22,7 @@ drive the OTAs into their output limits. The noise transfer function is
 | Pin | Direction | Level | Use |
 | --- | --- | --- | --- |
 | VDD, VSS | supply | 3.0 to 3.6 V | analog supply and ground |
-| VDDD | supply | 1.08 to 1.32 V | supply of the two output level shifters |
+| VDDD | supply | 1.08 to 1.32 V | supply of the three output level shifters |
 | INP, INN | input | common mode at VCM | differential input, full scale +-0.85 V |
 | VREFP, VREFN | input | 1.925 V and 1.075 V | reference, 0.85 V apart about VCM |
 | VCM | input | 1.50 V | input common mode and both OTAs' output common mode |
@@ -30,6 +30,8 @@ drive the OTAs into their output limits. The noise transfer function is
 | CLK | input | 0 to VDD, 20 MHz, 50 % duty | sampling clock, phase 1 while high |
 | DOUT | output | 0 to VDDD | bitstream, high for v = +1 (x2 positive at the decision) |
 | CLKO | output | 0 to VDDD | CLK for the decimator |
+| MODE | input | 0 to VDD | high for the 2-2 cascade, low for the single loop |
+| DOUT2 | output | 0 to VDDD | stage 2's bitstream in cascade mode, low while MODE is low |
 
 Drive the references and VCM from sources of 10 Ohm or less and each input
 from 100 Ohm or less, which is what every testbench uses. DOUT changes within
@@ -203,6 +205,25 @@ model's transferred charge fractions with the int1 testbench's at four step
 sizes, and the `agreement` testbench checks the model against transistors by
 replaying the transistors' own DOUT into the model's integrators over one
 signal period.
+
+## Cascade mode
+
+With MODE high a second stage converts stage 1's quantization error, and the
+decimator is to combine DOUT and DOUT2 as
+y[n] = v1[n-2] + 8 (v2[n] - 2 v2[n-1] + v2[n-2]). The logic for it comes
+later, so today you combine the two bitstreams yourself. Stage 2 draws
+under 0.06 uA with MODE low, and after MODE rises it is in regulation within
+284 ns (6 cycles). The figures below are from the CI run named in the README,
+on transistors at tt (int1 extracted, the rest schematic) and on the loop
+model at every corner.
+
+| Figure | Value | From |
+| --- | --- | --- |
+| power in cascade mode, +-0.6 V inputs | 7.99 mW | `cascade_whole` testbench, tt |
+| gain error of y, sinc2-decoded | 0.43 % | `cascade_whole` testbench, tt |
+| x3 and x4 peaks at +-0.6 V | 0.46 V and 0.25 V | `cascade_whole` testbench, tt |
+| peak SNDR of y, worst of nominal and +-3 % stage-1 ratios | 79.7 to 81.2 dB | `model` testbench, four corners |
+| x3 and x4 peaks over 65536 cycles at 0.6 V and 250 kHz | 0.47 V and 0.43 V at most | `model` testbench, four corners |
 
 ## Limits not met
 

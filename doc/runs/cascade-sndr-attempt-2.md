@@ -42,7 +42,7 @@ model --corner tt`, 2026-12-25, int1 extracted) read:
 The row asks for 80 dB, which tt now meets with 0.85 dB to spare. The
 single loop's figure in the same run moved from 59.89 to 60.03 dB.
 
-The CI run on commit d5e6d71 gave the worst case at each corner:
+The CI runs on commits d5e6d71 and 99ebcf5 gave the worst case at each corner:
 
 | Corner | OTA1 floor (nV/rtHz) | OTA1 in-band flicker (uV) | Cascade (dB) | Set by |
 | --- | --- | --- | --- | --- |

@@ -69,7 +69,72 @@ Configuration `int1`
 
 Sum of every testbench and fault run: 8326 s
 
-## Last run, commit 380786d
+## Last run, commit 99ebcf5
+
+CI's script on a clean clone of commit 99ebcf5, with stage 2 in the top cell,
+beside ../shared, with an empty HOME and CI=true, on 2026-12-25: it exited 0
+after 2174 s (36.2 minutes) on eight cores, and its testbench and fault runs
+add up to 11,262 s, against 35 minutes and 12,000 s with the cascade's parts.
+The sum is inside its budget and the wall time is not. The cascade record
+(`cascade_whole`, 792 s) started about 19 minutes into the run, so the run
+ended about 13 minutes after that. The miss is listed in `signoff/pending`.
+
+The single-loop testbenches place `iglisma_single`, so their times are those
+of the runs before. The power testbench holds stage 2 on transistors and
+took 384 s in place of about 140. The cascade's model figures now come from
+the `model` testbench, which runs stage 1's block testbenches once for both
+loops, and the `cascade` testbench is gone (874 s on 380786d, against 491 s
+added to `model`).
+
+Configuration `iglisma`
+
+| Testbench | Runs | Seconds by run | Sum (s) |
+| --- | --- | --- | --- |
+| swing | 4 | tt 489, ss_cold 513, ss_hot 477, ff_hot 533 | 2013 |
+| dcgain | 4 | tt 411, ss_cold 416, ss_hot 379, ff_hot 423 | 1629 |
+| agreement | 4 | tt 233, ss_cold 242, ss_hot 222, ff_hot 246 | 943 |
+| model | 4 | tt 231, ss_cold 246, ss_hot 213, ff_hot 233 | 924 |
+| overload | 2 | tt 421, ss_cold 404 | 825 |
+| cascade_whole | 1 | tt 792 | 792 |
+| ramp | 1 | tt 587 | 587 |
+| power | 1 | tt 384 | 384 |
+| clkgen | 4 | tt 74, ss_cold 82, ss_hot 68, ff_hot 74 | 298 |
+| standin | 1 | tt 284 | 284 |
+| offset | 30 | 8 to 12 over 30 runs | 269 |
+| transfer | 4 | tt 64, ss_cold 64, ss_hot 48, ff_hot 59 | 236 |
+| int3 | 4 | tt 56, ss_cold 51, ss_hot 55, ff_hot 50 | 211 |
+| int1 | 4 | tt 50, ss_cold 50, ss_hot 37, ff_hot 48 | 185 |
+| int2 | 4 | tt 40, ss_cold 56, ss_hot 30, ff_hot 38 | 164 |
+| decimator_flow | 1 | tt 136 | 136 |
+| comparator | 4 | tt 19, ss_cold 18, ss_hot 18, ff_hot 18 | 72 |
+| lshift | 4 | tt 5, ss_cold 6, ss_hot 5, ff_hot 6 | 22 |
+| decimator | 1 | tt 12 | 12 |
+| all testbenches | | | 9989 |
+
+| Fault | Runs | Seconds by run | Sum (s) |
+| --- | --- | --- | --- |
+| bias_long_resistor | 4 | transfer tt 60, transfer ss_cold 130, transfer ss_hot 121, transfer ff_hot 110 | 421 |
+| bias_resistor | 4 | int1 tt 89, int1 ss_cold 48, int1 ss_hot 73, int1 ff_hot 69 | 280 |
+| half_tail | 4 | int1 tt 87, int1 ss_cold 46, int1 ss_hot 74, int1 ff_hot 72 | 279 |
+| int3_x2_branch | 4 | int3 tt 97, int3 ss_cold 64, int3 ss_hot 58, int3 ff_hot 59 | 278 |
+| sinc3_narrow_integrators | 1 | decimator tt 14 | 14 |
+| all faults | | | 1271 |
+
+Configuration `int1`
+
+| Testbench | Runs | Seconds by run | Sum (s) |
+| --- | --- | --- | --- |
+| ota1 | 3 | tt 1, ss_hot 0, ff_hot 1 | 1 |
+| all testbenches | | | 1 |
+
+| Fault | Runs | Seconds by run | Sum (s) |
+| --- | --- | --- | --- |
+| open_unit | 0 | none | 0 |
+| all faults | | | 0 |
+
+Sum of every testbench and fault run: 11262 s
+
+## Commit 380786d
 
 CI's script on a clean clone of commit 380786d (the same testbenches as
 aee0a55, with its records in the documents), beside ../shared, with an empty
