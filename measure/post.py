@@ -13,8 +13,9 @@ from pathlib import Path
 import numpy as np
 
 from .gain import gain_error_pct
+from .model import PLAN_STAGE, combine
 from .ramp import ramp_inl_pct
-from .sinc import BitstreamError, decode_dc, sliding_sinc2
+from .sinc import BitstreamError, decode_dc, sinc2_weights, sliding_sinc2
 from .waveform import WaveformError, crossings, read_wrdata, sample
 
 VREF = 0.85
@@ -27,8 +28,7 @@ CASCADE_NAMES = ["clk", "clko", "dout", "dout2", "inp", "inn", "mode", "x3p", "x
                  "x4n", "bias3", "bias4", "bias_cmp2"]
 # the harness's clock: first rising edge and period
 FIRST_EDGE, PERIOD = 1.0e-6, 50.0e-9
-# stage 2's digital weight, 1 / g, and the cascade record's input level, -3 dBFS
-WEIGHT = 8
+# the cascade record's input level, -3 dBFS
 CASCADE_LEVEL = 0.6
 
 
@@ -223,14 +223,9 @@ def spectrum(directory, skip, length=4096, bin=11):
     return {"sndr_db": value, "ones_fraction": np.mean(record), "decisions": bits.size}
 
 
-def combined(v1, v2):
-    """The cascade's output y[n] = v1[n-2] + 8 (v2[n] - 2 v2[n-1] + v2[n-2]), from n = 2."""
-    return v1[:-2] + WEIGHT * (v2[2:] - 2 * v2[1:-1] + v2[:-2])
-
-
 def decode_mean(values, length):
     """Mean of every sinc2 output of length that fits in the values."""
-    weights = np.convolve(np.ones(length), np.ones(length))
+    weights = sinc2_weights(length)
     if values.size < weights.size:
         raise BenchError(f"{values.size} values, a sinc2 of length {length} needs {weights.size}")
     return float(np.mean(np.convolve(values, weights / weights.sum(), mode="valid")))
@@ -260,8 +255,7 @@ def cascade(directory, skip, step, guard, length, applied=2 * CASCADE_LEVEL):
     instants, bits1 = decisions(time, wave["clko"], wave["dout"])
     _, bits2 = decisions(time, wave["clko"], wave["dout2"])
     cycles = np.floor((instants - FIRST_EDGE) / PERIOD).astype(int)[2:]
-    v1, v2 = 2 * bits1 - 1, 2 * bits2 - 1
-    y, single = combined(v1, v2), v1[2:]
+    y, single = combine(bits1, bits2, PLAN_STAGE.weight), 2 * bits1[2:] - 1
 
     # gain error of y and of v1 alone, sinc2-decoded over each level
     def level(values, first, last):

@@ -170,8 +170,9 @@ CI calls `.ci/run`, which installs the Python packages, runs `make test` and
 prints `signoff/pending`. The CI run named under Results took 36 minutes on
 eight cores (2174 s), over the 35 minutes that the project aims at with the
 cascade, and its testbench and fault runs add up to 11,262 s of simulator
-time, inside the 12,000 s allowed with the cascade's parts, so a two-core
-machine needs about 100 minutes. The cascade's transistor record takes 13
+time, inside the 12,000 s allowed with the cascade's parts. A second run on
+commit 240b4a5, with the same netlists, took 37 minutes (2220 s) and
+11,625 s, so a two-core machine needs about 100 minutes. The cascade's transistor record takes 13
 minutes and started 19 minutes into the run, which set the wall time; the
 miss is listed in `signoff/pending`. The whole-modulator records (swing,
 dcgain, overload, ramp, power, the agreement record and the cascade record)

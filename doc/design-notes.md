@@ -127,6 +127,14 @@ Figures are from schematic simulation unless a note says otherwise.
   some targets at ss_cold fail every method in a CI run, because there only
   the plain iteration from zero converges, so the range testbench keeps it.
 
+- Loading OTA2 with int3's x2 branch through ideal bench switches held open
+  moved every int2 figure in its fourth to sixth digit, because the
+  transient at reltol 1e-3 follows any added node, and the switch closed
+  after the transient did not take effect in the later loop gains. int3's
+  cells now sit inside an `.if` on a parameter that the control section
+  sets, with `alterparam` and `reset`, only before the added pair of loop
+  gains.
+
 ## Clock generator
 
 - With P1D and P2D fed straight back to the NOR pair, the non-overlap was
@@ -292,6 +300,13 @@ Figures are from schematic simulation unless a note says otherwise.
   clipped at 1 V it reads 94.6, 83.9 and 84.6 dB at nominal, +3% and -3%
   stage-1 ratios (one tone at bin 163 of 65536), against the plan's 95, 83
   and 86 dB (`python3 -m measure.model cascade-ideal`).
+- The model's OTA1 noise was about four times too large in power. It spread
+  the density at 100 kHz over the phase 2 loop's noise bandwidth, but
+  100 kHz still lies on OTA1's flicker slope (11.4 nV/rtHz at tt against a
+  5.6 nV/rtHz floor). The range testbench now gives the floor at 10 MHz,
+  which folds into the band, and the in-band flicker, which the model adds
+  as white noise of the same in-band power
+  (`doc/runs/cascade-sndr-attempt-2.md`).
 - int3's v1 branch at twice its ratio costs under 1 dB on that loop. An
   error there adds v1 itself to stage 2's input, and it comes back in y as
   the input high-passed by (1 - z^-1)^2 and stage 1's noise shaped to fourth
@@ -390,7 +405,23 @@ Figures are from schematic simulation unless a note says otherwise.
   of about 0.15 pF, brought it to 5.917 mW, still 10 uW above the single
   loop's figure before stage 2.
 - In cascade mode the first record drew 8.20 mW at tt with full-width
-  drivers for stage 2, against 8 mW.
+  drivers for stage 2, against 8 mW. With the drivers at 0.4 of that width
+  it draws 7.99 mW.
+- The first cascade record ran 340 cycles (two DC levels, then a sine) and
+  took 41.7 minutes at tt. A cascade cycle cost about 7 s with full-width
+  drivers and about 4 s after, against 1.35 s for the single loop. The record
+  now holds 170 cycles at +-0.6 V DC, the -3 dBFS level, with no sine.
+- Its first wake-up figure read 16.5 us, because each stage-2 bias line was
+  judged on the continuous waveform against 1% of its largest value, and the
+  switching ripple on VBN is about +-20 mV. x3's and x4's common mode was
+  also judged against VCM, from which it stands 15 mV off. Each level is now
+  sampled at the end of every phase 2 and judged against its own value over
+  the record's last tenth, which reads 284 ns (6 cycles).
+- One sinc2 triangle over each DC level decoded y 2.4% off on the ideal
+  cascade with 100 decisions a level, because 8 (v2[n] - 2 v2[n-1] + v2[n-2])
+  leaves its terms at the triangle's ends and middle. The mean of every
+  sinc2 of length 20 that fits in the level stays within 0.33% with 70
+  decisions, and `tests/test_cascade_record.py` checks it.
 
 ## Comparator
 

@@ -69,7 +69,68 @@ Configuration `int1`
 
 Sum of every testbench and fault run: 8326 s
 
-## Last run, commit 99ebcf5
+## Last run, commit 240b4a5
+
+CI's script on a fresh clone of commit 240b4a5 (the netlists and testbenches
+of 99ebcf5, with its records in the documents), in a new folder beside
+../shared, with an empty HOME and CI=true, on 2026-12-25: it exited 0 after
+2220 s (37.0 minutes) on eight cores, and its testbench and fault runs add up
+to 11,625 s. The sum is inside the 12,000 s allowed with the cascade, and the
+wall time is over the 35 minutes aimed at, as on 99ebcf5. The cascade record
+started 1169 s into the run and ended at 1964 s, so it alone set the last
+13 minutes. The last lines printed `signoff/pending` with every row that
+failed: model_sndr, cascade_sndr, single_loop_power and the half_tail
+listed miss, beside ci_time and the project's other open rows.
+
+Configuration `iglisma`
+
+| Testbench | Runs | Seconds by run | Sum (s) |
+| --- | --- | --- | --- |
+| swing | 4 | tt 459, ss_cold 503, ss_hot 460, ff_hot 490 | 1912 |
+| dcgain | 4 | tt 383, ss_cold 390, ss_hot 358, ff_hot 395 | 1526 |
+| agreement | 4 | tt 279, ss_cold 297, ss_hot 283, ff_hot 302 | 1160 |
+| model | 4 | tt 271, ss_cold 270, ss_hot 254, ff_hot 247 | 1042 |
+| overload | 2 | tt 442, ss_cold 429 | 872 |
+| cascade_whole | 1 | tt 795 | 795 |
+| ramp | 1 | tt 695 | 695 |
+| power | 1 | tt 436 | 436 |
+| clkgen | 4 | tt 94, ss_cold 99, ss_hot 79, ff_hot 81 | 353 |
+| transfer | 4 | tt 71, ss_cold 72, ss_hot 51, ff_hot 73 | 267 |
+| standin | 1 | tt 256 | 256 |
+| offset | 30 | 7 to 11 over 30 runs | 249 |
+| int3 | 4 | tt 50, ss_cold 53, ss_hot 48, ff_hot 52 | 204 |
+| int1 | 4 | tt 45, ss_cold 47, ss_hot 37, ff_hot 47 | 175 |
+| decimator_flow | 1 | tt 154 | 154 |
+| int2 | 4 | tt 36, ss_cold 42, ss_hot 30, ff_hot 35 | 144 |
+| comparator | 4 | tt 22, ss_cold 19, ss_hot 18, ff_hot 20 | 80 |
+| lshift | 4 | tt 6, ss_cold 7, ss_hot 6, ff_hot 6 | 24 |
+| decimator | 1 | tt 16 | 16 |
+| all testbenches | | | 10361 |
+
+| Fault | Runs | Seconds by run | Sum (s) |
+| --- | --- | --- | --- |
+| bias_long_resistor | 4 | transfer tt 62, transfer ss_cold 127, transfer ss_hot 118, transfer ff_hot 111 | 418 |
+| bias_resistor | 4 | int1 tt 84, int1 ss_cold 45, int1 ss_hot 70, int1 ff_hot 70 | 269 |
+| half_tail | 4 | int1 tt 87, int1 ss_cold 48, int1 ss_hot 70, int1 ff_hot 75 | 279 |
+| int3_x2_branch | 4 | int3 tt 94, int3 ss_cold 62, int3 ss_hot 60, int3 ff_hot 64 | 280 |
+| sinc3_narrow_integrators | 1 | decimator tt 16 | 16 |
+| all faults | | | 1263 |
+
+Configuration `int1`
+
+| Testbench | Runs | Seconds by run | Sum (s) |
+| --- | --- | --- | --- |
+| ota1 | 3 | tt 1, ss_hot 0, ff_hot 1 | 1 |
+| all testbenches | | | 1 |
+
+| Fault | Runs | Seconds by run | Sum (s) |
+| --- | --- | --- | --- |
+| open_unit | 0 | none | 0 |
+| all faults | | | 0 |
+
+Sum of every testbench and fault run: 11625 s
+
+## Commit 99ebcf5
 
 CI's script on a clean clone of commit 99ebcf5, with stage 2 in the top cell,
 beside ../shared, with an empty HOME and CI=true, on 2026-12-25: it exited 0
